@@ -1,0 +1,41 @@
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_RUNS    := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON          ?= python3
+SKEW            ?= 1.5e-10
+
+RTL := rtl/bigpico_ctrl.sv rtl/bigpico_dec.sv rtl/bigpico_cosim.sv
+
+.PHONY: all rtl demo test unit signoff pending clean
+
+all: rtl
+
+# CO-SIMULATION
+rtl: build/rtl/bigpico_cosim.vvp
+
+build/rtl/bigpico_cosim.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# MAIN JOB
+# The whole macro at the typical corner, measuring one skew.
+demo: rtl
+	signoff sim signoff/bigpico.toml macro --corner tt --at skew=$(SKEW)
+
+# TESTS
+test: rtl unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(SIGNOFF_RUNS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+.subckt bigpico sig_a sig_b pd tea0 tea1 tea2 tea3 tea4 tea5 tea6 tea7 toa0 toa1 toa2 toa3 toa4 toa5
++ toa6 toa7 tfa0 tfa1 tfa2 tfa3 tfa4 tfa5 tfa6 tfa7 teb0 teb1 teb2 teb3 teb4 teb5 teb6 teb7 tob0
++ tob1 tob2 tob3 tob4 tob5 tob6 tob7 tfb0 tfb1 tfb2 tfb3 tfb4 tfb5 tfb6 tfb7 a_first b_first vdd vss
+
+* POWER DOWN
+* The kit cells here sit on the always-on rail.
+xpd_buffer pd vss vss vdd vdd pd_buffered sky130_fd_sc_hd__buf_4
+xpd_invert pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_2
+xheader vdd pd_buffered vddv vss hdr
+
+* INPUT GATES
+* Both edges pass the same gate, so the gates add no skew between the paths.
+xgate_a sig_a pd_n vss vss vdd vdd in_a sky130_fd_sc_hd__and2_2
+xgate_b sig_b pd_n vss vss vdd vdd in_b sky130_fd_sc_hd__and2_2
+cwire_in_a in_a vss 5f   $ wire estimate, gate to line
+cwire_in_b in_b vss 5f   $ wire estimate, gate to line
+
+* DELAY LINES
+xline_a in_a tea0 tea1 tea2 tea3 tea4 tea5 tea6 tea7 toa0 toa1 toa2 toa3 toa4 toa5 toa6 toa7 tfa0
++ tfa1 tfa2 tfa3 tfa4 tfa5 tfa6 tfa7 out_a vddv vss dcdl
+xline_b in_b teb0 teb1 teb2 teb3 teb4 teb5 teb6 teb7 tob0 tob1 tob2 tob3 tob4 tob5 tob6 tob7 tfb0
++ tfb1 tfb2 tfb3 tfb4 tfb5 tfb6 tfb7 out_b vddv vss dcdl
+cwire_out_a out_a vss 8f   $ wire estimate, line to detector
+cwire_out_b out_b vss 8f   $ wire estimate, line to detector
+
+* DETECTOR
+xdetector out_a out_b first_a first_b vddv vss pdet
+
+* CLAMPS
+* Hold the detector outputs low while the gated rail is down, so the
+* isolation gates never see a floating input.
+xclamp_a first_a pd_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, only holds a node
+xclamp_b first_b pd_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as clamp a
+
+* ISOLATION
+xiso_a first_a pd_n vss vss vdd vdd a_first sky130_fd_sc_hd__and2_1
+xiso_b first_b pd_n vss vss vdd vdd b_first sky130_fd_sc_hd__and2_1
+cwire_first_a a_first vss 10f   $ wire estimate, to the controller
+cwire_first_b b_first vss 10f   $ wire estimate, to the controller
+.ends bigpico

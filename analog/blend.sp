@@ -1,0 +1,54 @@
+.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss
+
+* ENABLE INVERTERS
+xe0 t0 tb0 vdd vss blend_enable
+xe1 t1 tb1 vdd vss blend_enable
+xe2 t2 tb2 vdd vss blend_enable
+xe3 t3 tb3 vdd vss blend_enable
+xe4 t4 tb4 vdd vss blend_enable
+xe5 t5 tb5 vdd vss blend_enable
+xe6 t6 tb6 vdd vss blend_enable
+xe7 t7 tb7 vdd vss blend_enable
+
+* LEGS ON A
+xla0 a tb0 t0 sum vdd vss blend_leg
+xla1 a tb1 t1 sum vdd vss blend_leg
+xla2 a tb2 t2 sum vdd vss blend_leg
+xla3 a tb3 t3 sum vdd vss blend_leg
+xla4 a tb4 t4 sum vdd vss blend_leg
+xla5 a tb5 t5 sum vdd vss blend_leg
+xla6 a tb6 t6 sum vdd vss blend_leg
+xla7 a tb7 t7 sum vdd vss blend_leg
+
+* LEGS ON B
+xlb0 b t0 tb0 sum vdd vss blend_leg
+xlb1 b t1 tb1 sum vdd vss blend_leg
+xlb2 b t2 tb2 sum vdd vss blend_leg
+xlb3 b t3 tb3 sum vdd vss blend_leg
+xlb4 b t4 tb4 sum vdd vss blend_leg
+xlb5 b t5 tb5 sum vdd vss blend_leg
+xlb6 b t6 tb6 sum vdd vss blend_leg
+xlb7 b t7 tb7 sum vdd vss blend_leg
+
+* SUMMING NODE
+xcs sum vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 ; with the legs, holds the node several T_D so the two ramps overlap
+csw sum vss 5f ; wire estimate, sixteen leg drains
+
+* OUTPUT INVERTER
+xmn y sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2 for a threshold sigma under 5 mV (Pelgrom estimate)
+xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6 ; 5 um2, and puts the threshold near mid-supply
+.ends blend
+
+* The input devices sit at the rails and the enables at the summing node, so an
+* idle leg shows the node only its enable drains and never couples its input in.
+.subckt blend_leg in en enb out vdd vss
+xmpi pint in vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.5 ad=0.246 as=0.246 pd=2.28 ps=2.28 ; long, so the leg acts as a current source
+xmpe out enb pint vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28
+xmne out en nint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmni nint in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so the leg acts as a current source
+.ends blend_leg
+
+.subckt blend_enable in out vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends blend_enable
