@@ -30,22 +30,30 @@ xlb5 b t5 tb5 sum vdd vss blend_leg
 xlb6 b t6 tb6 sum vdd vss blend_leg
 xlb7 b t7 tb7 sum vdd vss blend_leg
 
+* RESTORE
+* The legs' pull-ups are kept weak, because on a rising edge the idle legs of the
+* later input hold the node back through them, and that bends the phase at
+* mid weights. This pair restores the node once both inputs are low instead, so
+* falling edges are not interpolated and only the rising edge carries the code.
+xmra restore a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off as soon as either input rises
+xmrb sum b restore vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * SUMMING NODE
-xcs sum vss sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 ; with the legs, holds the node several T_D so the two ramps overlap
+xcs sum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, so the node falls over about 3 T_D and the two ramps overlap
 csw sum vss 5f ; wire estimate, sixteen leg drains
 
 * OUTPUT INVERTER
-xmn y sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2 for a threshold sigma under 5 mV (Pelgrom estimate)
-xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6 ; 5 um2, and puts the threshold near mid-supply
+xmn y sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, threshold sigma about 2 mV from the kit Vth0 mismatch (Pelgrom estimate, limit 5 mV)
+xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 7 um2 for the same mismatch, threshold near mid-supply
 .ends blend
 
 * The input devices sit at the rails and the enables at the summing node, so an
 * idle leg shows the node only its enable drains and never couples its input in.
 .subckt blend_leg in en enb out vdd vss
-xmpi pint in vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.5 ad=0.246 as=0.246 pd=2.28 ps=2.28 ; long, so the leg acts as a current source
-xmpe out enb pint vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28
-xmne out en nint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmni nint in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so the leg acts as a current source
+xmpi pint in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.85 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak hold, length set by the k sweep at ff_cold and ff_hot
+xmpe out enb pint vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmne out en nint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmni nint in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so the leg acts as a current source and loads the pair lightly
 .ends blend_leg
 
 .subckt blend_enable in out vdd vss

@@ -14,8 +14,8 @@ cyo yo vss 3f ; wire estimate, coarse to fine
 
 * FINE STAGE
 * The balance blender takes the inputs swapped, so ye and yo each drive exactly
-* eight enabled legs at every code. An enabled leg loads its input more than an
-* idle one, and the difference moved the coarse spacing by 2 ps per leg.
+* eight enabled legs at every code. Without it the coarse spacing moved by 2 ps
+* per leg, about 0.3 fine step of bow.
 xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd vss blend
 xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd vss blend
 cyb yb vss 3f ; wire estimate, balance output left open

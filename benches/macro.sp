@@ -6,6 +6,8 @@ Bigpico macro, controller co-simulated, code error at one skew
 .include benches/drive.inc
 .param skew=150p
 .param period=20n
+.param fall_a=10.6n
+.param fall_b=10.6n
 .csparam skew_value={skew}
 .csparam half={vdd/2}
 
@@ -13,7 +15,9 @@ Bigpico macro, controller co-simulated, code error at one skew
 vsupply vdd 0 {vdd}
 
 * SOC SIDE
-* Edges launch 0.6 ns after clk rises, sig_a later by skew.
+* Edges launch 0.6 ns after clk rises, sig_a later by skew. Each input falls
+* fall_a or fall_b after clk rises: at most 12 ns, which leaves it low for at
+* least 8 ns before its next rising edge.
 vclock clock_raw 0 pulse(0 {vdd} 0 40p 40p {period/2 - 40p} {period})
 rclock clock_raw clock_soft 200
 xclock clock_soft 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
@@ -23,8 +27,8 @@ xpower_down pd_soft 0 0 vdd vdd pd sky130_fd_sc_hd__buf_4
 vstart start_raw 0 pwl(0 0 25n 0 25.1n {vdd})
 rstart start_raw start_soft 200
 xstart start_soft 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
-xdrive_a sig_a vdd 0 edge_drive at={0.6n + skew/2}
-xdrive_b sig_b vdd 0 edge_drive at={0.6n - skew/2}
+xdrive_a sig_a vdd 0 edge_drive at={0.6n + skew/2} width={fall_a - 0.6n - skew/2}
+xdrive_b sig_b vdd 0 edge_drive at={0.6n - skew/2} width={fall_b - 0.6n + skew/2}
 
 * MACRO
 xdut sig_a sig_b pd tea0 tea1 tea2 tea3 tea4 tea5 tea6 tea7 toa0 toa1 toa2 toa3 toa4 toa5 toa6

@@ -28,30 +28,32 @@ cload_b b_first 0 2f   $ controller input
 .control
 save a_first b_first
 * The flip lies between low and high. A decision for a at some skew means
-* path a is still ahead there, so the flip is at a later skew.
-let low = -60e-12
-let high = 60e-12
-let step = 0
-while step < 8
-  let middle = (low + high) / 2
+* path a is still ahead there, so the flip is at a later skew. The bounds are
+* set variables because each tran opens a new plot and drops let vectors.
+set low = -150e-12
+set high = 150e-12
+set step = 0
+while $step < 9
+  let middle = ($low + $high) / 2
   alterparam skew = $&middle
   reset
   tran 20p 9n
   meas tran level_a find v(a_first) at=8.5n
   meas tran level_b find v(b_first) at=8.5n
   if level_a > half and level_b < half
-    let low = middle
+    set low = $&middle
   else
     if level_b > half and level_a < half
-      let high = middle
+      set high = $&middle
     else
       * No decision: the pair sat on the balance point.
-      let low = middle
-      let high = middle
+      set low = $&middle
+      set high = $&middle
     end
   end
-  let step = step + 1
+  let next = $step + 1
+  set step = $&next
 end
-let offset_ps = 1e12 * (low + high) / 2
+let offset_ps = 1e12 * ($low + $high) / 2
 print offset_ps
 .endc

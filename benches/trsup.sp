@@ -25,24 +25,26 @@ cwire out 0 10f ; wire estimate to the detector
 
 .control
 save in out
-let supplies = vector(3)
+* Five supplies rather than three, so a T_R curve that bows between the ends
+* is not under-read. Labels carry two decimals for the step extraction.
+let supplies = vector(5)
 let supplies[0] = 1.62
-let supplies[1] = 1.80
-let supplies[2] = 1.98
-let steps = vector(3)
+let supplies[1] = 1.71
+let supplies[2] = 1.80
+let supplies[3] = 1.89
+let supplies[4] = 1.98
 let codes = vector(2)
 let codes[1] = 63
-let delays = vector(2)
-let ti = 0
 shell rm -f edges.txt
 
 * SWEEP
 let i = 0
-while i < 3
+while i < 5
   let supply = supplies[i]
   alter vsup dc = supply
   alter @vin[pulse] = [ 0 $&supply 1n 100p 100p 8n 20n ]
   let half = supply / 2
+  let label = (supply - 1) * 100
   let j = 0
   while j < 2
     let code = codes[j]
@@ -50,23 +52,14 @@ while i < 3
     tran 10p 11n
     meas tran tin when v(in)=half rise=1
     meas tran tout when v(out)=half rise=1
-    let delays[j] = tout - tin
-    echo "v$&supply $&code $&tin $&tout" >> edges.txt
+    echo "v1.$&label $&code $&tin $&tout" >> edges.txt
+    if i = 2 and j = 0
+      let ti_ns = (tout - tin) * 1e9
+      print ti_ns
+    end
     let j = j + 1
   end
-  let steps[i] = (delays[1] - delays[0]) / 63
-  if i = 1
-    let ti = delays[0]
-  end
-  let tr_ps = steps[i] * 1e12
-  print tr_ps
   let i = i + 1
 end
-
-* FIGURES
-let tr_shift_pct = 100 * (vecmax(steps) - vecmin(steps)) / steps[1]
-let ti_ns = ti * 1e9
-print tr_shift_pct
-print ti_ns
 .endc
 .end

@@ -29,8 +29,9 @@ cload_b b_first 0 2f   $ controller input
 
 .control
 save pd a_first b_first xdut.xmacro.out_a xdut.xmacro.out_b
-let worst = 0
-let bad = 0
+* Results across runs are set variables, since each tran drops let vectors.
+set worst = 0
+set bad = 0
 foreach skew_value -2e-11 2e-11
   alterparam skew = $skew_value
   reset
@@ -56,14 +57,15 @@ foreach skew_value -2e-11 2e-11
 
   if early_a > half or early_b > half or wrong > half
     echo "wake: a detector output rose before its edge pair decided, at skew $skew_value s"
-    let bad = 1
+    set bad = 1
   end
-  if decided - release > worst
-    let worst = decided - release
+  let took = decided - release
+  if took > $worst
+    set worst = $&took
   end
 end
-let wake_ns = worst * 1e9
-if bad = 0
+let wake_ns = $worst * 1e9
+if $bad = 0
   print wake_ns
 end
 .endc
