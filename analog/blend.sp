@@ -39,7 +39,9 @@ xmra restore a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmrb sum b restore vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SUMMING NODE
-xcs sum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, so the node falls over about 3 T_D and the two ramps overlap
+* The MIM sits on vdd, the rail the node idles at, so the node comes up high
+* with the gated rail and the output never pulses at wake-up.
+xcs sum vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, so the node falls over about 3 T_D and the two ramps overlap
 csw sum vss 5f ; wire estimate, sixteen leg drains
 
 * OUTPUT INVERTER

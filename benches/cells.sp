@@ -1,6 +1,7 @@
 Delay cells of the line pair against supply
 
 .include analog/ddlp.sp
+.options reltol=1e-4
 
 * SOURCE
 vin src 0 pulse(0 {vdd} 0.5n 100p 100p 3n 8n)
@@ -9,19 +10,19 @@ vsup sup 0 {vdd}
 
 * SHORT-LINE CELLS
 xdrvs in 0 0 sup sup s0 sky130_fd_sc_hd__buf_2
-xs1 s0 s1 sup 0 ddlp_short_cell
-xs2 s1 s2 sup 0 ddlp_short_cell
-xs3 s2 s3 sup 0 ddlp_short_cell
-xs4 s3 s4 sup 0 ddlp_short_cell
-xs5 s4 s5 sup 0 ddlp_short_cell
+xs1 s0 s1 sup sup 0 ddlp_short_cell
+xs2 s1 s2 0 sup 0 ddlp_short_cell
+xs3 s2 s3 sup sup 0 ddlp_short_cell
+xs4 s3 s4 0 sup 0 ddlp_short_cell
+xs5 s4 s5 sup sup 0 ddlp_short_cell
 
 * LONG-LINE CELLS
 xdrvl in 0 0 sup sup l0 sky130_fd_sc_hd__buf_2
-xl1 l0 l1 sup 0 ddlp_long_cell
-xl2 l1 l2 sup 0 ddlp_long_cell
-xl3 l2 l3 sup 0 ddlp_long_cell
-xl4 l3 l4 sup 0 ddlp_long_cell
-xl5 l4 l5 sup 0 ddlp_long_cell
+xl1 l0 l1 sup sup 0 ddlp_long_cell
+xl2 l1 l2 0 sup 0 ddlp_long_cell
+xl3 l2 l3 sup sup 0 ddlp_long_cell
+xl4 l3 l4 0 sup 0 ddlp_long_cell
+xl5 l4 l5 sup sup 0 ddlp_long_cell
 
 .control
 save s2 s4 l2 l4

@@ -3,6 +3,9 @@ Delay line pair: T_D across 1.62 to 1.98 V
 .include analog/ddlp.sp
 .include analog/blend.sp
 
+* At the default reltol the edge times move by about 2% of T_D.
+.options reltol=1e-4
+
 * SUPPLIES
 * The pair, its driver and its load each have their own source, all set to the
 * same voltage, so the pair's charge can be read alone.

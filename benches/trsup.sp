@@ -3,6 +3,7 @@ Delay line step against supply
 .include analog/blend.sp
 .include analog/dcdl.sp
 .include benches/codes.inc
+.options reltol=1e-4
 
 * SUPPLY AND INPUT
 vsup sup 0 1.8

@@ -1,0 +1,31 @@
+Delay line pair: power-up with the input held low
+
+.include analog/ddlp.sp
+.include analog/blend.sp
+
+* SUPPLIES
+* The pair and its load sit on the gated rail, which ramps from 0 V in 1 ns.
+* The driver stays on the always-on rail and holds the input low.
+vrail rail 0 pwl(0 0 1n 0 2n {vdd})
+vdrv drv 0 {vdd}
+
+* INPUT HELD LOW
+vin src 0 0
+rsrc src drive 200
+xdrv drive 0 0 drv drv in sky130_fd_sc_hd__buf_4
+
+* PAIR
+xdut in sd ld rail 0 ddlp
+
+* LOAD: THE EVEN AND ODD FIRST-STAGE BLENDERS AT CODE 0
+xeven sd ld 0 0 0 0 0 0 0 0 yeven rail 0 blend
+xodd sd ld 0 0 0 0 0 0 0 0 yodd rail 0 blend
+csd sd 0 10f ; wire estimate
+cld ld 0 10f ; wire estimate
+
+.control
+save sd ld
+tran 2p 12n
+meas tran powerup_max_sd_v max v(sd) from=0 to=12n
+meas tran powerup_max_ld_v max v(ld) from=0 to=12n
+.endc
