@@ -13,14 +13,15 @@ vmacro vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * STIMULUS
-* The header is released at 2 ns and the first edge pair leaves at 4 ns, as
-* soon as the SoC could launch one.
+* The header is released at 2 ns and the first edge pair leaves 6 ns later,
+* the earliest that the macro accepts one: at ss_cold the gated rail is only
+* up 4 ns after pd falls, and a pair that enters an unpowered line is lost.
 vcode code 0 0
 vpower_down pd_raw 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rpower_down pd_raw pd_soft 200
 xpower_down pd_soft 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2
-xdrive_a sig_a vdd_logic 0 edge_drive at={4n + skew/2}
-xdrive_b sig_b vdd_logic 0 edge_drive at={4n - skew/2}
+xdrive_a sig_a vdd_logic 0 edge_drive at={8n + skew/2}
+xdrive_b sig_b vdd_logic 0 edge_drive at={8n - skew/2}
 
 * MACRO
 xdut sig_a sig_b pd code code a_first b_first vdd vdd_logic 0 macro_at_codes
@@ -35,7 +36,7 @@ set bad = 0
 foreach skew_value -2e-11 2e-11
   alterparam skew = $skew_value
   reset
-  tran 20p 24n
+  tran 20p 26n
   meas tran release when v(pd) = $&half fall=1
   meas tran arrive_a when v(xdut.xmacro.out_a) = $&half rise=1
   meas tran arrive_b when v(xdut.xmacro.out_b) = $&half rise=1
@@ -46,7 +47,9 @@ foreach skew_value -2e-11 2e-11
   meas tran early_a max v(a_first) from=0 to=$&arrive
   meas tran early_b max v(b_first) from=0 to=$&arrive
 
-  * a first when sig_a leads, that is at a negative skew
+  * a first when sig_a leads, that is at a negative skew. decided starts at 0,
+  * so a decision that never comes reads as a negative wake time below.
+  let decided = 0
   if $skew_value < 0
     meas tran decided when v(a_first) = $&half rise=1
     meas tran wrong max v(b_first) from=0 to=$&decided
@@ -60,6 +63,10 @@ foreach skew_value -2e-11 2e-11
     set bad = 1
   end
   let took = decided - release
+  if took < 0
+    echo "wake: no decision at skew $skew_value s"
+    set bad = 1
+  end
   if took > $worst
     set worst = $&took
   end

@@ -10,8 +10,9 @@ at that review stopped partway, after reporting RV1; a second reviewer covered
 every change.
 
 Each row names the test or run that covers the finding and its result now.
-Figures come from ``signoff sim`` runs of the schematic at the named corner,
-unless a row says otherwise. MEASUREMENTS
+Figures come from the schematic: the CI run of a fresh clone on 2026-12-22
+(``signoff run signoff/bigpico.toml``), or a ``signoff sim`` run where a row
+says so. Nothing comes from an extracted layout or the model yet.
 
 Findings on the plan
 --------------------
@@ -29,7 +30,7 @@ Findings on the plan
      - At ss_hot an edge launched 4 ns after clk rise, with T_I of 5 ns, decides after the falling-edge sample.
      - high
      - Edges launch within 1 ns of clk rise; launch, input gate, T_I, 63 T_R, decision, isolation and setup must fit in 9 ns.
-     - macro bench, margin_ns from the last decision to the clock fall that reads it: 5.2 ns at tt, 2.35 ns at ss_hot, 6.7 ns at ff_cold; the function row at every corner.
+     - macro bench, margin_ns from the last decision to the clock fall that reads it: 4.28 ns at tt, 1.62 ns at ss_cold, 1.00 ns at ss_hot, 6.11 ns at ff_cold, 5.44 ns at ff_hot; the function row is met at every corner (worst 2.50 LSB).
    * - DR2
      - With equal pulse widths the mutex grants the other request when the first falls, and a late sample reads the opposite decision.
      - high
@@ -39,27 +40,27 @@ Findings on the plan
      - A blender whose late legs hold the node back puts the nine phases at 0 to 320 ps unevenly, about 8 LSB of DNL.
      - high
      - Overlapping ramps: sd/ld slew over at least T_D, the summing node takes about 3 T_D, sizes from a k sweep.
-     - blend bench: worst phase error 0.078 step (ff_cold) against 0.1 over the five corners and three supplies; dnl row (see the results table).
+     - blend_phase row: 0.117 step at ff_cold and 1.98 V against 0.1, missed since the second-cut pair slews more slowly (0.078 with the first cut); blend_phase_fine 0.028 step; dnl row met at every corner, worst 0.53 LSB (ff_hot).
    * - DR4
      - A slow node into a minimum inverter of about 10.6 mV threshold sigma gives about 58 ps of offset at 3 sigma.
      - high
      - Blender output inverters of 2 and 7 um2, estimated at about 2 mV threshold sigma.
-     - offset row, 30 mismatch samples at tt: 80.4 ps at 3 sigma, missed and listed as pending. No breakdown of the offset by block was run yet.
+     - offset row, 30 mismatch samples at tt: 106.9 ps at 3 sigma with the second-cut pair (80.4 ps with the first), missed and pending. The blenders' output inverters are sized from a Pelgrom estimate, and no breakdown of the offset by block was run yet.
    * - DR5
      - pfet_01v8_lvt's corner shift leaves T_D shifts of 8.5 to 11.4% at ss and ff with counts balanced at tt.
      - high
      - LVT delay set by the pull-down with a strong PMOS, counts chosen from cell runs at ss, tt and ff.
-     - cells and ddlp benches at five corners; trsup row at every corner: worst T_R shift 6.27% at ss_hot on the first cut, listed as pending.
+     - cells and ddlp benches at five corners; tr_supply row met at every corner, worst 5.67% at ss_hot (tt 2.28%, ss_cold 3.72%, ff_cold 1.17%, ff_hot 5.03%). The plan's own T_D budget of 5% misses at ff_cold (5.19%).
    * - DR6
      - With 2 x 2 um MIMs, T_R spans 2.4 to 11.3 ps over the corners, outside 3 to 10 ps.
      - high
      - MIM units of at least 5 x 5 um, T_R near 5.5 ps at tt, T_D max/min at most 3.0.
-     - tr row: T_R from 4.28 ps (ff_cold) to 8.61 ps (ss_hot) in the trsup runs of the first cut.
+     - tr row: T_R from 5.27 ps (ff_cold) to 10.32 ps (ss_hot, 1.62 V), missed and pending. T_D at tt came out 437 ps with both LVT devices at L 0.35 um (the first cut, at L 0.15 um, spanned 4.28 to 8.61 ps).
    * - DR7
      - The latch powers up at its balance point and a 'first correct level' wake measure fires before any pair arrives.
      - high
      - pdet outputs low from power-up until the first decision; wake_ns counts to the first correct edge caused by a pair and fails if an output rises earlier.
-     - pdet bench: outputs at most 0.41 V during power-up at every corner. The wake bench then found a false edge from the delay lines at wake-up (see the design notes); it is listed until the idle-rail MIMs are in.
+     - pdet bench: outputs at most 0.36 V before the first pair. The wake bench then found false edges from the lines at wake-up, cured by putting each MIM on its node's idle rail (design notes), and at ss_cold a pair launched 2 ns after release entered an unpowered line; the first pair now leaves 6 ns after release. wake_ns 11.1 ns at tt and 13.8 ns at ss_cold (signoff sim), with no output rising before its pair.
    * - DR8
      - 10 uA on a 20 pF rail moves it only 0.1 V in 200 ns, so an early leak reading is far too low.
      - medium
@@ -79,12 +80,12 @@ Findings on the plan
      - The macro bench with both skews in one deck was estimated at 20 to 60 minutes.
      - medium
      - One skew per run, decoders in the co-simulation, one edge pair per bisection step, minutes from measured times.
-     - Measured run times are in the measurements note: macro 11 min at tt, dnl 17 min at tt.
+     - Measured: macro 10.1 min at tt and 13.0 at ff_cold, dnl 21 min, offset about 1.2 min a sample; CI 35 minutes on 8 cores (measurements note), against an aim of 30.
    * - R1
      - An input may fall 0.5 ns before clk rises, so a blender's slow node has not settled before the next edge.
      - medium
      - Inputs fall between clk fall and clk fall + 2 ns, at least 8 ns low.
-     - function_lowtime row: the macro at +150 ps, ss_hot, with sig_a falling at clk fall + 2 ns and sig_b at clk fall.
+     - function_lowtime row: the macro at +150 ps, ss_hot, with sig_a falling at clk fall + 2 ns and sig_b at clk fall: 1.02 LSB, met.
    * - R2
      - tr_shift_pct had no formula, and both natural readings pass a T_R that moves more than 6%.
      - medium
@@ -107,7 +108,7 @@ Findings on the changes made during the first cut
      - sd and ld drive 15 to 1 and 1 to 15 enabled legs as the coarse code goes 0 to 7; at 2 ps per leg the coarse steps come out 2.0 and 8.8 ps, about 0.6 LSB of DNL.
      - high
      - Tried: swapped-input twins of both first-stage blenders. They doubled the pair's load, raised the ss_hot shift to 6.37% and T_I by 0.4 ns, and the tt DNL went from 0.31 to 0.37 LSB, so they were removed.
-     - A 64-code sweep at tt measured the coarse-boundary steps at about 0.25 LSB; the dnl row at every corner.
+     - dnl row met at every corner, worst 0.53 LSB (ff_hot); the largest steps sit at the coarse boundaries.
    * - RV2
      - With MIMs on the idle rail every MIM draws its charge from vddv on one edge, so the droop of that edge doubles.
      - medium
@@ -117,7 +118,7 @@ Findings on the changes made during the first cut
      - Three supply points read 6.0% on a bowed curve whose true shift is 6.7%.
      - medium
      - trsup measures five supplies, 0.09 V apart.
-     - trsup prints T_R at five supplies.
+     - trsup prints T_R at five supplies; tr_supply met, worst 5.67%.
    * - RV4
      - pd falls between two clock falls and start rises less than a clock later, so the first controller edge already sees start high and loses it.
      - medium
@@ -126,13 +127,13 @@ Findings on the changes made during the first cut
    * - RV5
      - 150 ps plus a 40 ps offset needs 190 ps of range, and 62 codes at 3.0 ps give 186.
      - low
-     - None: the smallest T_R measured is 4.28 ps (ff_cold), a range of 265 ps.
+     - None: the smallest T_R measured is 5.27 ps (ff_cold), a range of 327 ps.
      - tr row.
    * - RV6
      - pd released while an input is high powers the line up with its input high, and the detector may decide before the first real pair.
      - low
      - None yet.
-     - Not covered; the wake bench releases pd with both inputs low. Listed as pending.
+     - Not covered; the wake bench releases pd with both inputs low and launches its pair 6 ns later. Listed as pending (early_pair).
 
 Not reviewed
 ------------
