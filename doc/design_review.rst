@@ -60,7 +60,7 @@ Findings on the plan
      - The latch powers up at its balance point and a 'first correct level' wake measure fires before any pair arrives.
      - high
      - pdet outputs low from power-up until the first decision; wake_ns counts to the first correct edge caused by a pair and fails if an output rises earlier.
-     - pdet bench: outputs at most 0.36 V before the first pair. The wake bench then found false edges from the lines at wake-up, cured by putting each MIM on its node's idle rail (design notes), and at ss_cold a pair launched 2 ns after release entered an unpowered line; the first pair now leaves 6 ns after release. wake_ns 11.1 ns at tt and 13.8 ns at ss_cold (signoff sim), with no output rising before its pair.
+     - pdet bench: outputs at most 0.36 V before the first pair. The wake bench then found false edges from the lines at wake-up, cured by putting each MIM on its node's idle rail (design notes), and at ss_cold a pair launched 2 ns after release entered an unpowered line; the first pair now leaves 6 ns after release. wake row met at every corner, worst 14.4 ns at ss_hot (11.1 ns at tt), with no output rising before its pair.
    * - DR8
      - 10 uA on a 20 pF rail moves it only 0.1 V in 200 ns, so an early leak reading is far too low.
      - medium

@@ -1,11 +1,12 @@
 Run times
 =========
 
-Taken from the CI run of a fresh clone on 2026-12-22 on 8 cores (``.ci/run``):
-35.2 minutes of wall time, 275 minutes of processor time. Each run's time is
+Taken from the first CI run of a fresh clone on 2026-12-22 on 8 cores
+(``.ci/run``): 35.2 minutes of wall time, 275 minutes of processor time. The
+second run, on the final commit, took 38.2 minutes and 299 minutes. Each run's time is
 from its deck being written to its last log line, read from the files in
-``build/signoff/bigpico/spec``. The CI aim of 30 minutes is missed by about
-5 minutes; the dnl and macro runs are the long tail.
+``build/signoff/bigpico/spec``. The CI aim of 30 minutes is missed by 5 to 8
+minutes; the dnl and macro runs are the long tail.
 
 .. list-table::
    :header-rows: 1

@@ -28,9 +28,8 @@ powers the analog part down between samples.
 ## Results
 
 Every figure below comes from `signoff run signoff/bigpico.toml` on the schematic (no layout is extracted yet), in
-the CI run of a fresh clone on 2026-12-22; the wake figures come from `signoff sim signoff/bigpico.toml wake` at
-tt and ss_cold after its bench was corrected. Nothing here is from the model, which is not built yet. Open rows
-stand in `signoff/pending`.
+the CI run of a fresh clone on 2026-12-22 (38 minutes on 8 cores, SIGNOFF OPEN). Nothing here is from the model,
+which is not built yet. Open rows stand in `signoff/pending`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -39,7 +38,7 @@ stand in `signoff/pending`.
 | tr_supply_stretch | at most 3% | 5.67% | ss_hot | stretch, missed |
 | dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | ff_hot | met |
 | offset: \|mean\| + 3 sigma, 30 samples | within 40 ps | 106.9 ps | tt | missed, pending |
-| wake: release to the first correct decision | at most 20 ns | 13.8 ns (11.1 at tt) | ss_cold | met at tt and ss_cold; the CI run before the bench was corrected gave no value at ss_cold |
+| wake: release to the first correct decision | at most 20 ns | 14.4 ns (11.1 at tt) | ss_hot | met |
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | tt | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | ff_hot | met |
 | function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | tt | met |
