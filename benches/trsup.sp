@@ -54,10 +54,6 @@ while i < 5
     meas tran tin when v(in)=half rise=1
     meas tran tout when v(out)=half rise=1
     echo "v1.$&label $&code $&tin $&tout" >> edges.txt
-    if i = 2 and j = 0
-      let ti_ns = (tout - tin) * 1e9
-      print ti_ns
-    end
     let j = j + 1
   end
   let i = i + 1
