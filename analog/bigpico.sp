@@ -9,9 +9,8 @@ xpd_invert pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_2
 xheader vdd pd_buffered vddv vss hdr
 
 * INPUT GATES
-* Both edges pass the same gate, so the gates add no skew between the paths.
-xgate_a sig_a pd_n vss vss vdd vdd in_a sky130_fd_sc_hd__and2_2
-xgate_b sig_b pd_n vss vss vdd vdd in_b sky130_fd_sc_hd__and2_2
+xgate_a sig_a pd_n in_a vdd vss ingate
+xgate_b sig_b pd_n in_b vdd vss ingate
 cwire_in_a in_a vss 5f   $ wire estimate, gate to line
 cwire_in_b in_b vss 5f   $ wire estimate, gate to line
 

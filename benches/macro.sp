@@ -8,11 +8,15 @@ Bigpico macro, controller co-simulated, code error at one skew
 .param period=20n
 .param fall_a=10.6n
 .param fall_b=10.6n
+.param supply_start={vdd}
+.param supply_end={vdd}
 .csparam skew_value={skew}
 .csparam half={vdd/2}
 
 * SUPPLY
-vsupply vdd 0 {vdd}
+* Steady by default. The droop rows let it fall over the search, from after the
+* calibration copy's last edge (120 ns) to 450 ns.
+vsupply vdd 0 pwl(0 {supply_start} 130n {supply_start} 450n {supply_end})
 
 * SOC SIDE
 * Edges launch 0.6 ns after clk rises, sig_a later by skew. Each input falls

@@ -1,7 +1,5 @@
 One delay line path, each block's delay at codes 0 and 63
 
-.include analog/ddlp.sp
-.include analog/blend.sp
 .include analog/dcdl.sp
 .include benches/codes.inc
 .include benches/drive.inc
@@ -11,9 +9,9 @@ One delay line path, each block's delay at codes 0 and 63
 vsup vdd 0 {vdd}
 
 * INPUT GATE
-* The same kit gate and wire as in the macro, enabled.
+* The same gate and wire as in the macro, enabled.
 xdrive sig vdd 0 edge_drive at=0.5n
-xgate sig vdd 0 0 vdd vdd in sky130_fd_sc_hd__and2_2
+xgate sig vdd in vdd 0 ingate
 cwire_in in 0 5f ; wire estimate, gate to line
 
 * CODES
