@@ -5,7 +5,7 @@ SKEW            ?= 1.5e-10
 
 RTL := rtl/bigpico_ctrl.sv rtl/bigpico_dec.sv rtl/bigpico_cosim.sv
 
-.PHONY: all rtl demo test unit signoff pending clean
+.PHONY: all rtl demo test unit signoff pending clean layout layout-plot
 
 all: rtl
 
@@ -15,6 +15,18 @@ rtl: build/rtl/bigpico_cosim.vvp
 build/rtl/bigpico_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# LAYOUT
+# The drawn pair, rebuilt on every call since it takes a second; the GDS is
+# never committed.
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/ddlp.py build/gds/ddlp.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ddlp.gds doc/ddlp_layout.png
 
 # MAIN JOB
 # The whole macro at the typical corner, measuring one skew.

@@ -1,0 +1,134 @@
+Drawn delay line pair
+=====================
+
+The pair ``ddlp`` is drawn by ``layout/ddlp.py`` with klayout.db, from its own
+MOS, MIM, contact and via shapes. Layer numbers are read from the kit's
+KLayout layer properties at run time. Every device size, both MIM sizes and
+both cell counts sit in one table at the top of the script, copied from the
+schematic. Fingers follow from the width (at most 5.5 um each), and the rows,
+MIM rows and buses follow from the counts, so a resized schematic only needs
+the table edited. ``make layout`` writes ``build/gds/ddlp.gds``, and
+``make layout-plot`` writes the picture below from it.
+
+.. image:: ../ddlp_layout.png
+
+Floorplan
+---------
+Every inverter is one column on a shared row template: NMOS at the bottom over
+a p-tap strip and the vss rail, PMOS at the top under an n-tap strip and the
+vdd rail, and both gate bars in between. Because the template is sized for the
+tallest device in the table, every column in the design has the same rail
+positions and the same height (13.9 um with today's sizes), so the two output
+buffers can be one cell used in both lines.
+
+- The short line (2 cells, 6.58 um pitch) is the bottom row, the input driver
+  the middle row, and the long line (6 cells, 8.70 um pitch) the top row.
+- The short line's MIMs form a row under it, and the long line's a row over
+  it. Their vdd and vss plate buses run on met2 along the outer side of each
+  MIM row, away from the cells.
+- Two met2 verticals at the left edge carry vss and vdd to every row rail and
+  every plate bus. The vdd vertical stops at the inner buses so that the outer
+  vss buses can pass.
+- The driver's MIM (inb to vdd) and the buffers' MIMs (mid to vdd, y to vss)
+  sit over their own columns, hanging from the rail they tie to.
+
+.. list-table:: Pins, all in the top cell
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - edge
+   * - ``in``
+     - met1
+     - left, under the supply verticals
+   * - ``sd``, ``ld``
+     - met2
+     - right
+   * - ``vdd``, ``vss``
+     - met2
+     - left supply verticals
+
+Matching
+--------
+- The driver's output rises on one met2 vertical and splits at the middle of
+  the driver row. Each branch to the first cell of its line is 15.4 um up or
+  down plus 1.5 um across, at 0.32 um width.
+- All cells of a line are one column cell placed at one orientation. Each MIM
+  is centred over or under its own cell, and a dummy MIM at each end of each
+  row keeps the neighbours of every active MIM alike. The dummies have both
+  plates on vss, so LVS drops them.
+- Both output buffers are the same cell at the same orientation and the same
+  x, and each drives a 1.0 um met2 stub to its pin on the right edge. The
+  short line is shorter than the long one, so its last node reaches its buffer
+  through 39 um of met2 that the long line lacks. That wire is part of node
+  ``s2``.
+- Every column carries its own p-tap and n-tap strips across its full width,
+  so no device is more than one column height from a tap.
+
+Checks
+------
+All figures below come from the drawing of this note's commit. The spec
+figures come from the ddlp bench (the pair loaded by the even and odd
+first-stage blenders), run at tt, ss_hot and ff_cold on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - command
+     - result
+   * - DRC, kit KLayout deck and Magic full rules
+     - ``signoff run signoff/ddlp.toml --only drawn``
+     - clean
+   * - LVS, Magic and netgen
+     - same
+     - 45 devices and 5 ports match
+   * - extraction
+     - same
+     - 281.6 fF of wiring capacitance, area 5533 um2 (82.8 x 66.8 um)
+
+.. list-table:: T_D shift across 1.62 to 1.98 V (limit 5%)
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+     - T_D at 1.62 to 1.98 V, extracted
+   * - tt
+     - 0.64%
+     - 0.79%
+     - 482 to 486 ps
+   * - ss_hot
+     - 4.70%
+     - 5.12%
+     - 681 to 717 ps
+   * - ff_cold
+     - 5.19%
+     - 4.22%
+     - 357 to 373 ps
+
+The schematic column comes from ``signoff sim signoff/ddlp.toml ddlp
+--schematic`` at each corner, and the extracted column from ``signoff run
+signoff/ddlp.toml``. The extracted pair is about 11% slower than the
+schematic (T_D 484 ps against 436 ps at tt and 1.80 V), mostly from the MIM
+bottom plates' capacitance to substrate and the met2 tracks. That moves the
+miss from ff_cold on the schematic to ss_hot on the layout, by 0.12% over the
+limit. The row stays open until the pair is resized.
+
+The planted fault ``tests/faults/ddlp_long_mim_small.patch`` draws the long
+line's MIMs at 4 um instead of 5 um. In the fault run of ``signoff run
+signoff/ddlp.toml`` (2026-12-23) the extracted pair's shift rose to 8.36% at
+tt and 13.61% at ff_cold, and fell to 1.73% at ss_hot. Signoff judges a fault
+only on a row that passes without it, so the fault stays open with the row.
+
+Not done
+--------
+- ``signoff/bigpico.toml`` still simulates the schematic. Giving ``ddlp`` its
+  ``layout`` and ``parasitics`` there, and dropping the bench's wire-load
+  capacitors, is left for the resized pair.
+- The layout is not compact. The short row and the driver row are mostly
+  empty, and the template height is set by the short cell's 5.25 um stack.
+- No wire resistance was extracted (parasitics "c"), and no antenna or density
+  rules were run.
+- Mismatch between the lines' drawn MIMs, and gradients across the rows, were
+  not simulated.
