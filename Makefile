@@ -5,7 +5,7 @@ SKEW            ?= 1.5e-10
 
 RTL := rtl/bigpico_ctrl.sv rtl/bigpico_dec.sv rtl/bigpico_cosim.sv
 
-.PHONY: all rtl demo test unit signoff pending clean layout layout-plot
+.PHONY: all rtl demo test unit signoff pending clean
 
 all: rtl
 
@@ -20,6 +20,8 @@ build/rtl/bigpico_cosim.vvp: $(RTL)
 # The drawn pair, rebuilt on every call since it takes a second; the GDS is
 # never committed.
 PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
 
 layout:
 	mkdir -p build/gds

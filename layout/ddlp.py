@@ -6,14 +6,15 @@ import xml.etree.ElementTree as ElementTree
 import klayout.db as db
 
 # SIZES
-# Width and length in um, copied from analog/ddlp.sp. Keep this table in step
-# with the schematic: fingers, rows and MIM plates all follow from it.
+# Width and length in um, copied from analog/ddlp.sp; a MIM is (w, l) with w
+# drawn along x. Keep this table in step with the schematic, since fingers,
+# rows and MIM plates all follow from it.
 DRIVER = {
     "first": {"n": (0.84, 0.15), "p": (1.68, 0.15)},
     "second": {"n": (2.0, 0.15), "p": (4.0, 0.15)},
     "cap": (4.0, 4.0),  # inb to vdd
 }
-SHORT_CELL = {"n": (5.25, 0.5), "p": (13.5, 0.15), "stack": 3, "cap": (5.0, 5.0)}
+SHORT_CELL = {"n": (5.25, 0.5), "p": (13.5, 0.15), "stack": 3, "cap": (5.0, 5.0)}  # n: each stacked NMOS
 LONG_CELL = {"n": (1.94, 0.35), "p": (45.0, 0.35), "stack": 1, "cap": (5.0, 5.0)}
 BUFFER = {
     "first": {"n": (0.84, 0.15), "p": (1.68, 0.15)},
@@ -87,6 +88,7 @@ class Drawing:
         cell.shapes(self.layers[layer]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
 
     def square(self, cell, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, cell, layer, text, x, y):
@@ -112,17 +114,17 @@ class Drawing:
         count = int(math.floor((y1 - y0 - 2 * margin - size) / pitch + 1e-9)) + 1
         if count < 1:
             raise ValueError(f"no room for {layer} between {y0} and {y1}")
-        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-        centres = [snap(start + k * pitch) for k in range(count)]
+        start = snap((y0 + y1) / 2 - (count - 1) * pitch / 2)
+        centres = [start + k * pitch for k in range(count)]
         for centre in centres:
             self.square(cell, layer, x, centre, size)
         return centres[0] - size / 2, centres[-1] + size / 2
 
     def cuts_x(self, cell, layer, y, x0, x1, size, pitch, margin):
         count = int(math.floor((x1 - x0 - 2 * margin - size) / pitch + 1e-9)) + 1
-        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+        start = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
         for k in range(count):
-            self.square(cell, layer, snap(start + k * pitch), y, size)
+            self.square(cell, layer, start + k * pitch, y, size)
 
     # MIM
     def mim(self, cell, x0, y0, width, length):
@@ -156,7 +158,7 @@ def device_regions(stack, count):
 class Template:
     """Row template shared by every column, so rails line up across cells."""
 
-    def __init__(self, columns):
+    def __init__(self, columns, low_caps, high_caps):
         self.vss_rail = (0.0, 0.6)
         self.n_floor = 1.0
         n_extent = 0.0
@@ -172,6 +174,10 @@ class Template:
                     n_extent = max(n_extent, extent)
                 else:
                     p_extent = max(p_extent, extent)
+        # room for the MIMs hung from each rail, 1.3 um clear of the landing
+        # on the far device's output track
+        n_extent = max([n_extent] + [length - 0.38 for _, length in low_caps])
+        p_extent = max([p_extent] + [length - 0.38 for _, length in high_caps])
         self.n_top = snap(self.n_floor + n_extent)
         self.n_bar = (self.n_top + 0.3, self.n_top + 0.63)
         self.p_bar = (self.n_top + 1.03, self.n_top + 1.36)
@@ -320,7 +326,7 @@ def build(path):
     d = Drawing()
     lines = [dict(SHORT_CELL), dict(LONG_CELL, lvt=True)]
     specs = [DRIVER["first"], DRIVER["second"], BUFFER["first"], BUFFER["second"]] + lines
-    t = Template(specs)
+    t = Template(specs, [BUFFER["cap_out"]], [DRIVER["cap"], BUFFER["cap_mid"]])
     mim_room = lambda cap: cap[0] + 0.28 + 2 * MIM_CLEAR
 
     driver_in = Column(d, t, "ddlp_driver_in", DRIVER["first"], mim_room(DRIVER["cap"]))

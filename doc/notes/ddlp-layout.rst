@@ -87,6 +87,11 @@ first-stage blenders), run at tt, ss_hot and ff_cold on 2026-12-23.
      - same
      - 281.6 fF of wiring capacitance, area 5533 um2 (82.8 x 66.8 um)
 
+The script was also run in a scratch copy with two resized tables and a
+schematic edited to match: a folded short-cell stack (8 um in two fingers)
+with 3 short and 7 long cells and 6 um MIMs, and a 0.6 um long-cell pull-down
+with 5 long cells and 5.5 um MIMs. Both were DRC clean and matched in LVS.
+
 .. list-table:: T_D shift across 1.62 to 1.98 V (limit 5%)
    :header-rows: 1
 
