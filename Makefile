@@ -16,6 +16,20 @@ build/rtl/bigpico_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# LAYOUT
+# The drawn pair, rebuilt on every call since it takes a second; the GDS is
+# never committed.
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/ddlp.py build/gds/ddlp.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ddlp.gds doc/ddlp_layout.png
+
 # MAIN JOB
 # The whole macro at the typical corner, measuring one skew.
 demo: rtl
