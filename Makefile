@@ -41,7 +41,7 @@ test: rtl unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(SIGNOFF_RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -36,7 +36,7 @@ xc y plate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends ddlp_short_cell
 
 .subckt ddlp_long_cell a y plate vdd vss
-xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=0.35 ad=0.59 as=0.59 pd=4.66 ps=4.66 ; sets the delay, and T_D through it
+xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.35 ad=0.62 as=0.62 pd=4.88 ps=4.88 ; sets the delay, and T_D through it
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; about 23x the pull-down, trims T_D's supply balance
 xc y plate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends ddlp_long_cell

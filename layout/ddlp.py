@@ -10,16 +10,16 @@ import klayout.db as db
 # drawn along x. Keep this table in step with the schematic, since fingers,
 # rows and MIM plates all follow from it.
 DRIVER = {
-    "first": {"n": (0.84, 0.15), "p": (1.68, 0.15)},
-    "second": {"n": (2.0, 0.15), "p": (4.0, 0.15)},
-    "cap": (4.0, 4.0),  # inb to vdd
+    "first": {"n": (1.68, 0.15), "p": (3.36, 0.15)},
+    "second": {"n": (9.0, 0.15), "p": (18.0, 0.15)},
+    "cap": (3.0, 3.0),  # inb to vdd
 }
-SHORT_CELL = {"n": (5.25, 0.5), "p": (13.5, 0.15), "stack": 3, "cap": (5.0, 5.0)}  # n: each stacked NMOS
-LONG_CELL = {"n": (1.94, 0.35), "p": (45.0, 0.35), "stack": 1, "cap": (5.0, 5.0)}
+SHORT_CELL = {"n": (5.25, 0.5), "p": (7.5, 0.15), "stack": 3, "cap": (5.0, 5.0)}  # n: each stacked NMOS
+LONG_CELL = {"n": (2.15, 0.35), "p": (45.0, 0.35), "stack": 1, "cap": (5.0, 5.0)}
 BUFFER = {
-    "first": {"n": (0.84, 0.15), "p": (1.68, 0.15)},
-    "second": {"n": (1.35, 0.35), "p": (3.4, 0.35)},
-    "cap_mid": (4.0, 4.0),  # mid to vdd
+    "first": {"n": (6.0, 0.3), "p": (12.0, 0.3)},
+    "second": {"n": (7.6, 1.0), "p": (19.2, 1.0)},
+    "cap_mid": (5.0, 5.0),  # mid to vdd
     "cap_out": (5.0, 5.0),  # y to vss
 }
 SHORT_CELLS = 2
