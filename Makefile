@@ -1,11 +1,11 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_RUNS    := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+SIGNOFF_RUNS    := $(filter-out %.limits.toml signoff/crossings.toml,$(SIGNOFF_CONFIGS))
 PYTHON          ?= python3
 SKEW            ?= 1.5e-10
 
 RTL := rtl/bigpico_ctrl.sv rtl/bigpico_dec.sv rtl/bigpico_cosim.sv
 
-.PHONY: all rtl demo test unit signoff pending clean
+.PHONY: all rtl demo test unit signoff pending crossings clean
 
 all: rtl
 
@@ -46,6 +46,12 @@ signoff: rtl layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# The crossings of the specification's ranges, outside CI; results are kept
+# in the design notes.
+crossings: rtl layout
+	signoff run signoff/crossings.toml
 
 pending:
 	@echo "signoff/pending:"
