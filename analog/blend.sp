@@ -1,4 +1,4 @@
-.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss
+.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss cap_side=8 n_width=14 p_width=24
 
 * ENABLE INVERTERS
 xe0 t0 tb0 vdd vss blend_enable
@@ -40,13 +40,19 @@ xmrb sum b restore vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * SUMMING NODE
 * The MIM sits on vdd, the rail the node idles at, so the node comes up high
-* with the gated rail and the output never pulses at wake-up.
-xcs sum vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, so the node falls over about 3 T_D and the two ramps overlap
-csw sum vss 5f ; wire estimate, sixteen leg drains
+* with the gated rail and the output never pulses at wake-up. The defaults are
+* the first stage's, where the node must fall over several T_D so that the two
+* ramps overlap. The second stage passes its own sizes for inputs T_D/8 apart.
+xcs sum vdd sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side}
+csw sum vss 8f ; wire estimate, sixteen leg drains
 
 * OUTPUT INVERTER
-xmn y sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, threshold sigma about 2 mV from the kit Vth0 mismatch (Pelgrom estimate, limit 5 mV)
-xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 7 um2 for the same mismatch, threshold near mid-supply
+* The threshold sets the delay at a slow slope, so both devices are sized for
+* threshold sigma (kit Vth0 mismatch with its geometry factor, Pelgrom estimate).
+* Defaults n 14/0.5 1.4 mV, p 24/0.5 1.7 mV. The threshold sits below mid-supply
+* to give the late input's legs more time at ff_cold.
+xmn y sum vss vss sky130_fd_pr__nfet_01v8 w={n_width} l=0.5 ad={0.29*n_width} as={0.29*n_width} pd={2*n_width+0.58} ps={2*n_width+0.58}
+xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w={p_width} l=0.5 ad={0.29*p_width} as={0.29*p_width} pd={2*p_width+0.58} ps={2*p_width+0.58}
 .ends blend
 
 * The input devices sit at the rails and the enables at the summing node, so an
@@ -54,8 +60,8 @@ xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps
 .subckt blend_leg in en enb out vdd vss
 xmpi pint in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.85 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak hold, length set by the k sweep at ff_cold and ff_hot
 xmpe out enb pint vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmne out en nint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmni nint in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so the leg acts as a current source and loads the pair lightly
+xmne out en nint vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; wide, so its 13 mV threshold sigma barely moves the leg current
+xmni nint in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 0.84 um2 for 5.2 mV threshold sigma, W/L of the first circuit's 0.42/0.5
 .ends blend_leg
 
 .subckt blend_enable in out vdd vss
