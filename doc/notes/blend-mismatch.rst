@@ -76,8 +76,16 @@ landed ddlp (T_D about 450 ps at tt, 344 ps at ff_cold).
 corner         supply  first (k)   second (k)
 =============  ======  ==========  ===========
 tt             1.80 V  0.086       0.047
+ff_cold        1.62 V  0.265       0.066
+ff_cold        1.80 V  0.094       0.062
 ff_cold        1.98 V  0.071       0.057
 =============  ======  ==========  ===========
+
+The first stage misses at ff_cold and 1.62 V. There sd rises over 1.75 ns
+(10-90%, about 5 T_D) against the node's 0.84 ns, and the mid and high k
+phases come up to 0.27 step late because the node crosses while the late
+input is still ramping. The slow edge comes from the pair's weak output stage
+driving the larger legs. The other corners and supplies were not run.
 
 The first stage bows in two ways. At ff_cold the node is fast against T_D, so
 with one or two legs on the late input it reaches the threshold before those
