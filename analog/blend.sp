@@ -1,4 +1,4 @@
-.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss cap_side=8 n_width=14 p_width=24
+.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss cap_side=7.5 n_width=14 p_width=24
 
 * ENABLE INVERTERS
 xe0 t0 tb0 vdd vss blend_enable
@@ -42,7 +42,8 @@ xmrb sum b restore vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * The MIM sits on vdd, the rail the node idles at, so the node comes up high
 * with the gated rail and the output never pulses at wake-up. The defaults are
 * the first stage's, where the node must fall over several T_D so that the two
-* ramps overlap. The second stage passes its own sizes for inputs T_D/8 apart.
+* ramps overlap. 7.5 um balances the early bow at ff_cold and 1.98 V against
+* the late bow at 1.62 V. The second stage passes its own sizes for inputs T_D/8 apart.
 xcs sum vdd sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side}
 csw sum vss 8f ; wire estimate, sixteen leg drains
 
