@@ -8,10 +8,20 @@ xpd_buffer pd vss vss vdd vdd pd_buffered sky130_fd_sc_hd__buf_4
 xpd_invert pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_2
 xheader vdd pd_buffered vddv vss hdr
 
+* INPUT ENABLES
+* An input that is high when pd falls stays shut out until it goes low, so
+* its falling edge never passes into one line alone. A falling edge 8 ns ahead
+* of a pair moves that line's next rising edge by about 37 ps at ss_cold.
+* Each enable is set by pd_n with its input low and then holds itself until pd rises.
+xlow_a sig_a vss vss vdd vdd sig_a_n sky130_fd_sc_hd__inv_1
+xlow_b sig_b vss vss vdd vdd sig_b_n sky130_fd_sc_hd__inv_1
+xenable_a sig_a_n enable_a pd_n vss vss vdd vdd enable_a sky130_fd_sc_hd__o21a_1
+xenable_b sig_b_n enable_b pd_n vss vss vdd vdd enable_b sky130_fd_sc_hd__o21a_1
+
 * INPUT GATES
 * Both edges pass the same gate, so the gates add no skew between the paths.
-xgate_a sig_a pd_n vss vss vdd vdd in_a sky130_fd_sc_hd__and2_2
-xgate_b sig_b pd_n vss vss vdd vdd in_b sky130_fd_sc_hd__and2_2
+xgate_a sig_a enable_a vss vss vdd vdd in_a sky130_fd_sc_hd__and2_2
+xgate_b sig_b enable_b vss vss vdd vdd in_b sky130_fd_sc_hd__and2_2
 cwire_in_a in_a vss 5f   $ wire estimate, gate to line
 cwire_in_b in_b vss 5f   $ wire estimate, gate to line
 

@@ -20,6 +20,8 @@ Fix
 The first edge pair may leave no sooner than 6 ns after pd falls (pin table),
 and the wake bench launches it then. The wake row is then met at every corner
 in CI, worst 14.4 ns at ss_hot. A pair that comes
-earlier, or a pd released while an input is high, is still lost (RV6, pending).
+earlier is still lost (RV6, pending). An input that is high when pd falls is
+now kept out of its line until it falls (design note "Input held high when pd
+falls").
 The bench now prints no figure when a decision never comes, where it printed
 0 before.
