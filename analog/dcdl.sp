@@ -20,7 +20,9 @@ cyo yo vss 3f ; wire estimate, coarse to fine
 * their inputs are only T_D/8 apart. The node still falls over a few of those
 * spacings, which the k sweep needs while ye and yo slew over about 300 ps.
 xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd vss blend cap_side=5 n_width=5 p_width=7
++ leg_width=0.84 leg_length=1 enable_width=1.68
 xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd vss blend cap_side=5 n_width=5 p_width=7
++ leg_width=0.84 leg_length=1 enable_width=1.68
 cyb yb vss 3f ; wire estimate, balance output left open
 
 * OUTPUT BUFFER

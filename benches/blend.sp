@@ -43,7 +43,9 @@ xpair in sd ld vdd 0 ddlp
 xeven sd ld te0 te1 te2 te3 te4 te5 te6 te7 ye vdd 0 blend
 xodd sd ld to0 to1 to2 to3 to4 to5 to6 to7 yo vdd 0 blend
 xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd 0 blend cap_side=5 n_width=5 p_width=7
++ leg_width=0.84 leg_length=1 enable_width=1.68
 xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd 0 blend cap_side=5 n_width=5 p_width=7
++ leg_width=0.84 leg_length=1 enable_width=1.68
 
 * LOAD
 xload yf 0 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_2

@@ -11,6 +11,10 @@ Bigpico macro, controller co-simulated, code error at one skew
 .param supply_start={vdd}
 .param supply_end={vdd}
 .csparam skew_value={skew}
+
+* At the default truncation tolerance an edge time after 4 ns of flight is off
+* by up to 50 ps, which moved the calibration step by 4.5% on its own.
+.options trtol=1
 .csparam half={vdd/2}
 
 * SUPPLY
@@ -125,7 +129,14 @@ vcalibration_code calibration_code 0 pwl(0 0 100n 0 100.1n 63)
 xcalibration_codes calibration_code cal_te0 cal_te1 cal_te2 cal_te3 cal_te4 cal_te5 cal_te6
 + cal_te7 cal_to0 cal_to1 cal_to2 cal_to3 cal_to4 cal_to5 cal_to6 cal_to7 cal_tf0 cal_tf1
 + cal_tf2 cal_tf3 cal_tf4 cal_tf5 cal_tf6 cal_tf7 vdd 0 codes
-xdrive_calibration calibration_in vdd 0 edge_drive at=0.6n
+* Four pulses: code 0 settles on the first and is read on the second, code 63
+* settles on the third and is read on the fourth. The copy then idles, which
+* saves about a third of the bench's switching.
+vcalibration_pulses calibration_raw 0 pwl(0 0 0.6n 0 0.64n {vdd} 10.6n {vdd} 10.64n 0 20.6n 0 20.64n {vdd}
++ 30.6n {vdd} 30.64n 0 100.6n 0 100.64n {vdd} 110.6n {vdd} 110.64n 0 120.6n 0 120.64n {vdd} 130.6n {vdd}
++ 130.64n 0)
+rcalibration calibration_raw calibration_soft 200
+xcalibration_buffer calibration_soft 0 0 vdd vdd calibration_in sky130_fd_sc_hd__buf_4
 xcalibration calibration_in cal_te0 cal_te1 cal_te2 cal_te3 cal_te4 cal_te5 cal_te6 cal_te7
 + cal_to0 cal_to1 cal_to2 cal_to3 cal_to4 cal_to5 cal_to6 cal_to7 cal_tf0 cal_tf1 cal_tf2
 + cal_tf3 cal_tf4 cal_tf5 cal_tf6 cal_tf7 calibration_out vdd 0 dcdl
@@ -134,7 +145,7 @@ ccalibration_load calibration_out 0 8f   $ wire estimate, as the macro's line to
 xcalibration_detector calibration_out 0 cal_first cal_second vdd 0 pdet
 
 .control
-save clk done a_first b_first calibration_in calibration_out dcca0 dcca1 dcca2 dcca3 dcca4 dcca5
+save clk done a_first b_first calibration_in calibration_out xdut.in_a xdut.out_a xdut.in_b xdut.out_b dcca0 dcca1 dcca2 dcca3 dcca4 dcca5
 + dccb0 dccb1 dccb2 dccb3 dccb4 dccb5
 stop when v(done) > $&half
 tran 20p 1.4u 0 0.5n
@@ -149,13 +160,37 @@ meas tran dccb find code_vector_b at=$&t_done
 * STEP FROM THE CALIBRATION COPY
 meas tran in_zero when v(calibration_in) = $&half rise=2
 meas tran out_zero when v(calibration_out) = $&half rise=2
-meas tran in_full when v(calibration_in) = $&half rise=7
-meas tran out_full when v(calibration_out) = $&half rise=7
+meas tran in_full when v(calibration_in) = $&half rise=4
+meas tran out_full when v(calibration_out) = $&half rise=4
 let tr_ps = 1e12 * ((out_full - in_full) - (out_zero - in_zero)) / 63
 
 * RESULT
 let measured_ps = (dccb - dcca) * tr_ps
 let err_lsb = abs(dccb - dcca - 1e12 * skew_value / tr_ps)
+
+* OWN STEP OF THE LEADING PATH
+* From its second edge, before the search moves its code, to its last edge,
+* against the calibration copy's step.
+meas tran a_in_first when v(xdut.in_a) = $&half rise=2
+meas tran a_out_first when v(xdut.out_a) = $&half rise=2
+meas tran a_in_last when v(xdut.in_a) = $&half rise=last
+meas tran a_out_last when v(xdut.out_a) = $&half rise=last
+meas tran b_in_first when v(xdut.in_b) = $&half rise=2
+meas tran b_out_first when v(xdut.out_b) = $&half rise=2
+meas tran b_in_last when v(xdut.in_b) = $&half rise=last
+meas tran b_out_last when v(xdut.out_b) = $&half rise=last
+meas tran a_code_first find code_vector_a at=$&a_in_first
+meas tran a_code_last find code_vector_a at=$&a_in_last
+meas tran b_code_first find code_vector_b at=$&b_in_first
+meas tran b_code_last find code_vector_b at=$&b_in_last
+let span_a = a_code_last - a_code_first
+let span_b = b_code_last - b_code_first
+if span_a > span_b
+  let own_ps = 1e12 * ((a_out_last - a_in_last) - (a_out_first - a_in_first)) / span_a
+else
+  let own_ps = 1e12 * ((b_out_last - b_in_last) - (b_out_first - b_in_first)) / span_b
+end
+let gain_err_pct = 100 * abs(own_ps - tr_ps) / tr_ps
 
 * DECISION MARGIN
 * The flip is the last rising edge of either detector output; its margin is
@@ -169,5 +204,5 @@ if flip_b > flip_a
 end
 let margin_ns = 1e9 * (read_edge - flip)
 
-print dcca dccb tr_ps measured_ps err_lsb margin_ns
+print dcca dccb tr_ps own_ps gain_err_pct measured_ps err_lsb margin_ns
 .endc

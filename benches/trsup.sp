@@ -26,6 +26,8 @@ cwire out 0 10f ; wire estimate to the detector
 
 .control
 save in out
+* Each code is read on its second edge. The first edge after the operating
+* point comes out up to 22 ps late, by an amount that depends on the code.
 * Five supplies rather than three, so a T_R curve that bows between the ends
 * is not under-read. Labels carry two decimals for the step extraction.
 let supplies = vector(5)
@@ -50,9 +52,9 @@ while i < 5
   while j < 2
     let code = codes[j]
     alter vcode dc = code
-    tran 10p 11n
-    meas tran tin when v(in)=half rise=1
-    meas tran tout when v(out)=half rise=1
+    tran 10p 31n
+    meas tran tin when v(in)=half rise=2
+    meas tran tout when v(out)=half rise=2
     echo "v1.$&label $&code $&tin $&tout" >> edges.txt
     let j = j + 1
   end
