@@ -43,7 +43,7 @@ save in out_zero out_full
 alterparam fall1 = 12n
 alterparam rise2 = 20n
 reset
-tran 10p 26n
+tran 10p 32n
 meas tran in_second when v(in)=half rise=2
 meas tran zero_second when v(out_zero)=half rise=2
 meas tran full_second when v(out_full)=half rise=2
@@ -57,7 +57,7 @@ set full_short = $&full_short_ps
 alterparam fall1 = 10n
 alterparam rise2 = 21n
 reset
-tran 10p 27n
+tran 10p 33n
 meas tran in_second when v(in)=half rise=2
 meas tran zero_second when v(out_zero)=half rise=2
 meas tran full_second when v(out_full)=half rise=2

@@ -10,9 +10,9 @@ at that review stopped partway, after reporting RV1; a second reviewer covered
 every change.
 
 Each row names the test or run that covers the finding and its result now.
-Figures come from the schematic: the CI run of a fresh clone on 2026-12-22
-(``signoff run signoff/bigpico.toml``), or a ``signoff sim`` run where a row
-says so. Nothing comes from an extracted layout or the model yet.
+The first two tables keep the figures of the first circuit's CI run
+(schematic, 2026-12-22) except where a row was updated; later sections name
+their own runs. Nothing comes from the model yet.
 
 Findings on the plan
 --------------------
@@ -113,7 +113,7 @@ Findings on the changes made during the first cut
      - With MIMs on the idle rail every MIM draws its charge from vddv on one edge, so the droop of that edge doubles.
      - medium
      - None yet. Droop budget only; T_D's supply compensation covers a slow droop.
-     - Not measured on the macro; the hdr bench measured 0.30 to 0.46% droop on a stand-in load.
+     - The droop row now runs the whole macro with its supply falling over the search (README). The hdr bench measures 0.29 to 0.45% droop on a stand-in load with the staged header; the droop of one edge pair on the macro's own rail is still not measured.
    * - RV3
      - Three supply points read 6.0% on a bowed curve whose true shift is 6.7%.
      - medium
@@ -132,8 +132,109 @@ Findings on the changes made during the first cut
    * - RV6
      - pd released while an input is high powers the line up with its input high, and the detector may decide before the first real pair.
      - low
+     - Each input gate is opened by its own enable, set while pd is low and the input is low, and held until pd rises, so an input that is high at release stays out of its line until it falls.
+     - wake bench, three held-input cases with both skew signs: early_errors 0 at every corner (wake_held_input). A pair that enters before the gated rail is up is still not covered (pending).
+
+Findings on revision 2 of the plan
+----------------------------------
+
+Revision 2 (after the first circuit) was reviewed by one fresh reviewer before
+it was built, by reading and hand calculation. Figures in the last column are
+from the CI run that the README names, on the extracted pair where the row
+uses ``ddlp``, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result now
+   * - RV2-1
+     - IS1's node falls over about 3 T_D whatever the path's length, so legs of 0.21 um2 and a 5 mV inverter give about 7.1 ps against 3.5 ps, and the offset reaches 40.5 ps with every other block on budget.
+     - high
+     - Tried: legs of 0.84/1 um in both stages (IS1 4.3 ps, IS2 1.3 ps on the path bench). In IS1 they bent the coarse steps with the count of enabled legs and the dnl bench read 0.83 LSB at tt, so IS1 went back to the first circuit's legs and only IS2 keeps them (design notes on the first-stage legs and the offset breakdown).
+     - path bench, 30 samples at tt: IS1 17.5 ps at code 0 (path_is1_sigma, missed); offset row missed (README). Open.
+   * - RV2-2
+     - A one-stage header held to 20 mA at ff_cold reaches 98% at ss_cold only after about 12 ns, and the droop bound rules out a weaker header.
+     - medium
+     - Soft-start stage of 140 um sets the peak, the 1600 um main stage follows on a slewed gate, and the MOS decoupling was removed (rail about 20 to 25 pF).
+     - hdr bench: inrush 9.9 to 22.0 mA (header_inrush, at most 30), rail at 98% in 2.1 to 4.6 ns, droop 0.29 to 0.45%, at every corner; wake row met at every corner.
+   * - RV2-3
+     - A slow droop over the search repeats the static supply shift, and a step as the edge leaves the short line moves that cycle's T_D by about 6%.
+     - medium
+     - droop row (macro with its supply falling from 1.80 to 1.62 V between 130 and 450 ns) and droop_step bench (two dcdl copies, 1 ns step at launch, launch + S and launch + L).
+     - droop_step at tt: 30.8% at launch + S, set by the blenders after the pair and not by the pair (attempt record on the supply step). droop row in the README.
+
+DR4 and DR6 above are now covered as follows:
+
+- DR4: the breakdown by block was first run at this revision (offset breakdown
+  note). The blenders' output inverters are still about 2 mV. The offset row
+  is missed and open.
+- DR6: T_D is now centred at 366 ps at tt on the extracted pair, and the tr
+  row is met at every corner and supply (README).
+
+Findings on the changes made while closing the corners
+------------------------------------------------------
+
+The changes to the plan made while the corners were closed (own input gates
+with held enables, the staged header, the pair's and the blenders' sizes, and
+the bench changes) were reviewed by one fresh reviewer, given only the
+specification, revision 2 of the plan and a list of the changes. It worked by
+hand, ran no simulation, and reported after the circuit was built, so its
+findings are open unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result now
+   * - RV3-1
+     - IS1 kept 0.21 um2 legs, which by the plan's own figures puts 3 sigma of the offset at about 40 to 43 ps.
+     - high
+     - None yet: IS1's larger legs broke the dnl row (RV2-1). The next attempt is a pair output that does not feel the count of enabled legs.
+     - offset row, missed (README). Open.
+   * - RV3-2
+     - Only trsup and the calibration copy discard the late first edge after the operating point; the offset bench still reads it, and no bench times the first edge after a code step.
+     - high
+     - dnl runs one transient through all codes, each read 8 ns after its code step, as the search uses them; only its first cycle follows the operating point and it is not read. The offset bench and a code-step case of the history bench are not changed yet.
+     - dnl row (README). Offset bench unchanged. Open.
+   * - RV3-3
+     - The gain figure mixes in IS1's phase error at the end code (up to 3 to 4%), and T_D's 1% sigma alone gives 1.4% between a path and the copy.
+     - medium
+     - None yet. The macro bench runs without mismatch, so the row judges the nominal gain only.
+     - gain row (README).
+   * - RV3-4
+     - The detector keeps its decision across pd, so a stale decision can be read after release.
+     - medium
+     - None needed: the header block discharges vddv through an NMOS while pd is high (empties the rail in under 0.7 us, the minimum pd time), so the latches power up afresh. The list of changes did not mention it.
+     - leak bench and hdr bench read vddv near 0 V with pd high; the wake bench starts from a discharged rail.
+   * - RV3-5
+     - The enable latch can race an input edge that comes within a few hundred ps of pd falling.
+     - low
+     - None: the first pair must leave at least 6 ns after pd falls (pin table), and the controller discards its first cycle.
+     - wake bench places its pair 6 ns after release. Not otherwise covered.
+   * - RV3-6
+     - The droop ramp (130 to 450 ns) ends before the flip at +150 ps at tt and ff_cold, so those decisions are made at a steady 1.62 V.
+     - low
+     - None yet. The in-flight case rests on droop_step.
+     - droop row (README).
+   * - RV3-7
+     - The 8 ns shortest low time of the history bench has no timing rule behind it.
+     - low
+     - The rule is in the pin table: inputs fall between clk fall and clk fall + 2 ns.
+     - history row (README).
+   * - RV3-8
+     - The droop during a pair while only the soft-start stage is on could reach about 2%.
+     - low
      - None yet.
-     - Not covered; the wake bench releases pd with both inputs low and launches its pair 6 ns later. Listed as pending (early_pair).
+     - hdr bench judges droop on its stand-in load after the rail is up. Not covered for a pair during the main stage's turn-on.
 
 Not reviewed
 ------------

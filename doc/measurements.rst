@@ -1,12 +1,20 @@
 Run times
 =========
 
-Taken from the first CI run of a fresh clone on 2026-12-22 on 8 cores
-(``.ci/run``): 35.2 minutes of wall time, 275 minutes of processor time. The
-second run, on the final commit, took 38.2 minutes and 299 minutes. Each run's time is
-from its deck being written to its last log line, read from the files in
-``build/signoff/bigpico/spec``. The CI aim of 30 minutes is missed by 5 to 8
-minutes; the dnl and macro runs are the long tail.
+Taken from the CI run of a fresh clone on 2026-12-23 (``.ci/run`` with an empty
+HOME, 8 cores, commit 95efb63): 67 minutes of wall time for the whole of
+``make test``, against an aim of 60 minutes. That run ended SIGNOFF FAIL on
+``signoff/bigpico.toml`` only because its pending list still held the first
+circuit's rows; the list was then rewritten from that run's report, with no
+change to a circuit. ``signoff/ddlp.toml`` did not run in it, because
+``make test`` stops at the first failed configuration. It ended SIGNOFF PASS
+on the same sizes in a separate run that day (about 16 minutes on two shared
+cores, most of it the planted fault's rerun of its three corners).
+
+Each run's time is from its deck being written to its last log line, read
+from the files in ``build/signoff/bigpico/spec``. The dnl runs (27 minutes
+each) and the macro runs (14 to 22 minutes each, 15 of them with the droop
+rows) are the long tail. Processor time is about 540 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -16,75 +24,94 @@ minutes; the dnl and macro runs are the long tail.
      - at tt (min)
      - at ff_cold (min)
      - all runs (min)
-   * - macro
+   * - macro (function rows, gain, margin)
      - 11
-     - 10.1 each skew
-     - 13.0 and 12.3
-     - 99.7
+     - 14.4 and 14.9
+     - 20.8 and 22.4
+     - 166.5
    * - dnl
      - 5
-     - 20.9
-     - 21.0
-     - 101.7
+     - 26.4
+     - 27.2
+     - 133.7
    * - offset
      - 30 samples at tt
-     - 1.0 to 1.4 each
+     - 1.6 to 2.2 each
      -
-     - 34.7
+     - 56.4
+   * - droop (macro deck)
+     - 4
+     - 15.6 and 16.4
+     -
+     - 52.5
    * - blend
      - 15
-     - 1.3 each supply
-     - 1.4 each supply
-     - 20.4
+     - 2.4 to 2.7 each supply
+     - 2.2 to 2.5 each supply
+     - 36.0
+   * - wake
+     - 5
+     - 4.9
+     - 5.5
+     - 25.3
    * - trsup
+     - 5
+     - 3.1
+     - 3.3
+     - 15.5
+   * - droop_step
+     - 5
+     - 2.2
+     - 3.0
+     - 12.7
+   * - path
+     - 35 (30 samples at tt, and one run per corner)
+     - 0.3 to 0.5 each
+     - 0.4
+     - 12.4
+   * - history
+     - 5
+     - 1.5
+     - 1.4
+     - 6.6
+   * - pdet
      - 5
      - 1.1
      - 1.0
-     - 4.6
-   * - pdet
-     - 5
-     - 0.9
-     - 0.9
-     - 4.3
+     - 5.2
    * - power
      - 1
-     - 3.7
+     - 5.1
      -
-     - 3.7
-   * - wake
-     - 5
-     - 0.7
-     - 0.7
-     - 3.4
+     - 5.1
    * - ddlp
      - 5
-     - 0.6
-     - 0.5
-     - 2.7
+     - 0.7
+     - 0.7
+     - 3.6
    * - hdr
      - 5
      - 0.4
-     - 0.3
-     - 1.7
-   * - leak
-     - 1 at ff_hot
-     -
-     -
-     - 0.2
-   * - cells, ddlp_powerup, bufline
-     - 5 each
-     - 0.1
-     - 0.1
-     - 1.3
+     - 0.4
+     - 2.0
+   * - ddlp_powerup, cells, bufline, leak
+     - 16
+     - 0.1 to 0.3
+     - 0.1 to 0.2
+     - 1.8
 
-The planted fault reran the leak bench at ff_hot in 10 s.
+The macro bench now runs at trtol = 1 (note on bench tolerance), and its
+calibration copy idles after four edge pairs. CI is over its 60-minute aim by
+7 minutes. The next saving is the dnl bench, whose 64 cycles run the whole
+macro with both paths at the same code.
 
 Tolerance
 ---------
 
-These benches run at ngspice's default tolerance except trsup, which sets
-reltol 1e-4. On the ddlp bench the default moved T_D at tt from 358.4 to
-361.4 ps (reltol 1e-4) to 350.0 to 354.9 ps, and its shift from 0.83% to
-1.39%. The macro's calibration copy reads T_R 7.25 ps at tt where the dnl
-bench reads 7.05 ps on the macro's own lines, and trsup 6.99 ps at 1.80 V.
-Tightening the macro and dnl benches would roughly double their run times.
+trsup, ddlp and cells set reltol 1e-4 and the macro bench (with the droop
+rows) trtol 1; the others run at ngspice's default. The dnl and macro benches
+were run at tt at the default and at reltol 1e-4: the dnl figure moved by
+0.034 LSB and the macro's err_lsb by 1.2 LSB, so only the macro bench was
+tightened. The figures and run times are in the note on bench tolerance. In
+the CI run the calibration copy read 6.05 ps at tt, and trsup 6.02 ps at
+1.80 V (0.5% apart).

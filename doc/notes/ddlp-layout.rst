@@ -18,7 +18,7 @@ Every inverter is one column on a shared row template: NMOS at the bottom over
 a p-tap strip and the vss rail, PMOS at the top under an n-tap strip and the
 vdd rail, and both gate bars in between. Because the template is sized for the
 tallest device in the table, every column in the design has the same rail
-positions and the same height (13.9 um with today's sizes), so the two output
+positions and the same height , so the two output
 buffers can be one cell used in both lines.
 
 - The short line (2 cells, 6.58 um pitch) is the bottom row, the input driver
@@ -67,70 +67,55 @@ Matching
 
 Checks
 ------
-All figures below come from the drawing of this note's commit. The spec
-figures come from the ddlp bench (the pair loaded by the even and odd
-first-stage blenders), run at tt, ss_hot and ff_cold on 2026-12-23.
+All figures below come from ``signoff run signoff/ddlp.toml`` on the drawing
+of the final sizes (2026-12-23, SIGNOFF PASS). The spec figures come from the
+ddlp bench (the pair loaded by the even and odd first-stage blenders) at tt,
+ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - check
-     - command
      - result
    * - DRC, kit KLayout deck and Magic full rules
-     - ``signoff run signoff/ddlp.toml --only drawn``
      - clean
    * - LVS, Magic and netgen
-     - same
-     - 45 devices and 5 ports match
-   * - extraction
-     - same
-     - 281.6 fF of wiring capacitance, area 5533 um2 (82.8 x 66.8 um)
+     - match
+   * - extraction (capacitance)
+     - 312.8 fF of wiring capacitance, area 5719 um2
+   * - planted fault (long-line MIMs drawn 3 um instead of 5 um)
+     - caught: the T_D shift row fails with it
 
 The script was also run in a scratch copy with two resized tables and a
 schematic edited to match: a folded short-cell stack (8 um in two fingers)
 with 3 short and 7 long cells and 6 um MIMs, and a 0.6 um long-cell pull-down
 with 5 long cells and 5.5 um MIMs. Both were DRC clean and matched in LVS.
+Every later resize of the pair went through the table alone.
 
-.. list-table:: T_D shift across 1.62 to 1.98 V (limit 5%)
+.. list-table:: T_D shift across 1.62 to 1.98 V (limit 5%), extracted
    :header-rows: 1
 
    * - corner
-     - schematic
-     - extracted
-     - T_D at 1.62 to 1.98 V, extracted
+     - T_D at 1.62 / 1.80 / 1.98 V
+     - shift
    * - tt
-     - 0.64%
-     - 0.79%
-     - 482 to 486 ps
+     - 360 / 366 / 364 ps
+     - 1.57%
    * - ss_hot
-     - 4.70%
-     - 5.12%
-     - 681 to 717 ps
+     - 527 / 521 / 511 ps
+     - 3.16%
    * - ff_cold
-     - 5.19%
-     - 4.22%
-     - 357 to 373 ps
+     - 272 / 282 / 283 ps
+     - 3.80%
 
-The schematic column comes from ``signoff sim signoff/ddlp.toml ddlp
---schematic`` at each corner, and the extracted column from ``signoff run
-signoff/ddlp.toml``. The extracted pair is about 11% slower than the
-schematic (T_D 484 ps against 436 ps at tt and 1.80 V), mostly from the MIM
-bottom plates' capacitance to substrate and the met2 tracks. That moves the
-miss from ff_cold on the schematic to ss_hot on the layout, by 0.12% over the
-limit. The row stays open until the pair is resized.
-
-The planted fault ``tests/faults/ddlp_long_mim_small.patch`` draws the long
-line's MIMs at 4 um instead of 5 um. In the fault run of ``signoff run
-signoff/ddlp.toml`` (2026-12-23) the extracted pair's shift rose to 8.36% at
-tt and 13.61% at ff_cold, and fell to 1.73% at ss_hot. Signoff judges a fault
-only on a row that passes without it, so the fault stays open with the row.
+The extracted pair is about 12% slower than its schematic, mostly from the
+MIM rows' buses and the met2 tracks, so the schematic was sized about 12%
+fast. ``signoff/bigpico.toml`` gives ``ddlp`` this layout with
+``parasitics = "c"``, so every bench there simulates the extracted pair in
+both paths.
 
 Not done
 --------
-- ``signoff/bigpico.toml`` still simulates the schematic. Giving ``ddlp`` its
-  ``layout`` and ``parasitics`` there, and dropping the bench's wire-load
-  capacitors, is left for the resized pair.
 - The layout is not compact. The short row and the driver row are mostly
   empty, and the template height is set by the short cell's 5.25 um stack.
 - No wire resistance was extracted (parasitics "c"), and no antenna or density

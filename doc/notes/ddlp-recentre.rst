@@ -23,10 +23,11 @@ Fixes
   for power-up. It now takes 171 ps with 2.2 ps of sigma. A sharper edge into
   the first cells also narrowed the spread of the supply balance between the
   hot and the cold corners by about 1%.
-- Buffer input stage of 6/12 um at L = 0.3 um, and an output stage of the
-  same strength as needed for the slew rule (10-90% edge at least 1.1 T_D at
-  every corner and supply) but with 7.6/19.2 um at L = 1 um, 4.4 times the
-  gate area. The mid-node MIM went from 4 x 4 to 5 x 5 um, because the larger
+- Buffer input stage of 6/12 um at L = 0.3 um, and an output stage of
+  10/25 um at L = 1 um, 21 times the second cut's gate area. Its strength is
+  set by the slew rule (10-90% edge at least 1.1 T_D at ss_hot and 1.98 V)
+  and by the first-stage blenders at 1.62 V, whose phases bend late when sd
+  and ld rise slower than about 3 T_D. The mid-node MIM went from 4 x 4 to 5 x 5 um, because the larger
   output gate would otherwise let sd rise to 0.47 V at ff_hot during a 1 ns
   power-up (ddlp_powerup bench, limit 0.4 V).
 - Own input gate ``ingate`` (NAND and inverter of 3 to 6 um devices), 0.48 ps
@@ -49,7 +50,7 @@ blenders (``signoff sim signoff/bigpico.toml path --corner tt --samples 30``,
    * - delay sigma (ps)
      - second cut
      - driver and buffer input
-     - larger output stage, faster edge
+     - own input gate, output stage 7.6/19.2 um at L = 1 um
    * - input gate
      - 4.50
      - 4.62
@@ -74,8 +75,8 @@ blenders (``signoff sim signoff/bigpico.toml path --corner tt --samples 30``,
 Sample draws differ from netlist to netlist, so these compare sigmas, not one
 sample's devices. With 30 samples a sigma is known to about 13%.
 
-T_D of the drawn pair, extracted, ddlp bench (``signoff run
-signoff/ddlp.toml``, 2026-12-23, SIGNOFF PASS):
+T_D of the drawn pair, extracted, ddlp bench with the two first-stage blenders
+as its load (``signoff run signoff/ddlp.toml``, 2026-12-23, final sizes):
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +86,13 @@ signoff/ddlp.toml``, 2026-12-23, SIGNOFF PASS):
      - shift
    * - tt
      - 360 / 366 / 364
-     - 1.71%
+     - 1.57%
    * - ss_hot
      - 527 / 521 / 511
-     - 3.12%
+     - 3.16%
    * - ff_cold
-     - 271 / 282 / 283
-     - 4.13%
+     - 272 / 282 / 283
+     - 3.80%
 
 The extracted pair is about 12% slower than the schematic (wiring and the
 MIM rows' bottom-plate buses), so the schematic was set about 12% fast.

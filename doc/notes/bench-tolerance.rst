@@ -1,0 +1,61 @@
+Bench tolerance and the calibration step
+========================================
+
+The macro bench reads T_R from its calibration copy, and the calibration copy
+differed from the lines' own T_R by about 3% in the first circuit (7.25 ps
+against 7.05 ps in the dnl bench and 6.99 ps in trsup, all at tt). Two bench
+effects made up that gap.
+
+Failures
+--------
+- At ngspice's default truncation tolerance an edge after about 3.5 ns of
+  flight came out up to 50 ps early. A scratch copy of the calibration line
+  alone, read on the second edge at code 0 and at code 63, gave 3376 and
+  3775 ps at the default, and 3426 and 3807 ps at reltol 1e-4, so its T_R was
+  6.33 ps against 6.05 ps (4.5%). Repeated edges at one code also jittered by
+  13 ps at the default.
+- trsup read each code on the first edge after the operating point. That edge
+  comes out late by up to 22 ps (3.6 LSB) at tt, by an amount that depends on
+  the code, because some nodes of the line settle only over many cycles. The
+  held-input case of the wake bench shows the same effect, 37 ps at ss_cold.
+
+Fixes
+-----
+- trsup now reads each code on its second edge.
+- The macro bench runs at trtol = 1. On the calibration copy alone this gave
+  the same edges as reltol 1e-4 within 0.6 ps (3425.3 and 3807.6 ps) in 30 s
+  against 38 s. Limiting the time step to 20 ps gave the same edges in 54 s.
+- The macro's calibration copy gets four edge pairs and then idles, so the
+  tighter tolerance costs less.
+
+Default against tight tolerance
+-------------------------------
+Run at tt with the recentred and extracted pair and the first circuit's
+blenders, 2026-12-23, one run at a time on one core each. Times run from the deck being
+written to its last log line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - default
+     - reltol 1e-4
+     - trtol 1
+   * - dnl, dnl_lsb
+     - 0.458 LSB, 23 min
+     - 0.492 LSB, 27 min
+     - not run on this design
+   * - macro at +150 ps, DCCB - DCCA and err_lsb
+     - 27, 2.40 LSB, T_R 6.098 ps, 14 min
+     - 26, 1.18 LSB, T_R 6.044 ps, 26 min
+     - not run on this design
+   * - macro at +150 ps, sig_a falling at 12 ns
+     - 26, 1.34 LSB, T_R 6.083 ps, 17 min
+     - 26, 1.19 LSB, T_R 6.047 ps, 36 min
+     - 25, 0.32 LSB, T_R 6.077 ps, 15 min
+
+The dnl figure moved by 0.034 LSB, under the 0.05 LSB that would call for the
+tighter tolerance, so dnl stays at the default. The macro's err_lsb moved by
+1.2 LSB, so the macro bench (and the droop rows, which run its deck) takes
+trtol = 1. At trtol = 1 the last case read one code fewer than at reltol
+1e-4; its calibration T_R sat 0.5% above reltol 1e-4's.

@@ -1,0 +1,90 @@
+Offset breakdown by block
+=========================
+
+The zero-skew offset is the difference of the two paths' delays at codes 0
+and 0, plus the detector's own offset. The path bench prints each block's
+delay in one path at codes 0 and 63, and we run it with the offset row's 30
+mismatch samples at tt. Each sample is its own netlist's draw, so the table
+compares sigmas, not one sample's devices. With 30 samples a sigma is known
+to about 13%. The first review asked for this breakdown (DR4), and it was
+not run until this table.
+
+At code 0 the path is the input gate, the pair's driver and short line to sd,
+the first-stage blender (IS1) following sd alone, the second stage (IS2)
+following IS1's even output alone, and the output buffer. The long line only
+enters at code 63.
+
+Delay sigma in ps, path bench, 30 samples, tt (``signoff sim
+signoff/bigpico.toml path --corner tt --samples 30``, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - budget
+     - first circuit (schematic)
+     - pair recentred, own input gate (extracted pair)
+     - matched legs in both stages (schematic pair of the first circuit)
+     - as built (extracted pair)
+   * - input gate
+     - 1.0
+     - 4.50
+     - 0.48
+     - not run
+     - 0.49
+   * - gate output to sd (driver, short line, buffer)
+     - 4.0
+     - 13.4
+     - 3.22
+     - 14.4
+     - 2.81
+   * - gate output to ld
+     - 4.0
+     - 16.2
+     - 3.80
+     - not run
+     - 4.96
+   * - T_D, share of T_D
+     - 1%
+     - 4.33%
+     - 1.09%
+     - 4.74%
+     - 1.45%
+   * - IS1, code 0 / 63
+     - 3.5
+     - 10.1 / 11.8
+     - 9.6 / 11.4
+     - 4.3 / 4.6
+     - 17.5 / 11.0
+   * - IS2, code 0 / 63
+     - 2.0
+     - 10.1 / 11.5
+     - 11.3 / 12.3
+     - 1.3 / 1.6
+     - 5.3 / 5.6
+   * - output buffer
+     - 1.5
+     - 4.25
+     - 3.35
+     - 0.97
+     - 0.96
+
+What each step changed:
+
+- The first circuit's breakdown points at the blenders first and the pair's
+  driver and output buffers second. The pair's changes are in the note on the
+  pair's recentring.
+- Matched legs (0.84/1 um input, 1.68/0.15 um enable) in both stages, an 8 x 8
+  um IS1 node and larger output inverters took IS1 to 4.3 ps and IS2 to
+  1.3 ps. In the first stage they broke the DNL row, which is why the column
+  as built differs (note on the first-stage legs), so IS1 went back to the
+  first circuit's small legs.
+- With IS1 back at the first circuit's sizes, IS1's sigma came out 17.5 ps at
+  code 0 against 10.1 ps in the first circuit. Its input now rises faster,
+  and IS2's input edge (IS1's output) is slower than with the large output
+  inverter, which doubles IS2's sigma against the matched-legs column.
+
+The offset row itself is in the README, from the CI run. IS1 is what is left
+to fix, and its legs cannot grow without breaking the coarse steps, so the
+next attempt is to make the pair's outputs insensitive to the count of
+enabled legs (for example a buffer per blender), then grow IS1's legs.
