@@ -56,7 +56,7 @@ IS2 delay        917 ps     604 ps
 T_I is now the pair's 2.08 ns to sd, IS1's 1.31 ns, IS2's 0.60 ns and the
 buffer's 0.10 ns. IS1's share is set by the linearity rule at today's T_D.
 
-IS1 is still over budget, and most of what is left comes from the pair. We
+IS1 was still over budget with these sizes, and most of what was left came from the pair. We
 split an earlier IS1 candidate's sigma (9 x 9 um MIM, inverter n 8/0.5 and
 p 18/0.5, 4.4 ps over 30 samples) by keeping the kit's mismatch in one group of devices at a time, with
 eight samples each. The ddlp alone gave 3.7 ps, the legs 2.4 ps and the output
@@ -107,3 +107,14 @@ The ddlp is being resized for T_D of about 350 ps with sd and ld slewing over
 at least T_D. The bow depends on the ratio of the node's fall to T_D and to
 the input slew, so the k sweep must be repeated on the new pair at every
 corner and supply.
+
+Later: first stage back to small legs
+-------------------------------------
+The matched legs in the first stage broke the dnl row (0.83 LSB at tt), so
+the first stage went back to the first circuit's legs, 10 x 10 um MIM and
+n 4/0.5, p 14/0.5 inverter, while the second stage and the output buffer keep
+the sizes above (note on the first-stage legs). The sizes are now parameters
+of ``blend`` and ``blend_leg``, with the first stage's as defaults. In the CI
+run of 2026-12-23 on the extracted pair the path bench read IS1 17.5 ps, IS2
+5.3 ps and the output buffer 0.96 ps (offset breakdown note), and the blend
+bench's first-stage error was 0.122 step at ff_cold and 1.62 V.
