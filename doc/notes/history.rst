@@ -27,7 +27,9 @@ CI run of a fresh clone, 2026-12-23, extracted pair:
      - 0.17 LSB
 
 The bench's transients were then lengthened by 6 ns, so that ss_hot reads
-its second edge too.
+its second edge too. Rerun at ss_hot and ss_cold (``signoff sim
+signoff/bigpico.toml history --corner ss_hot,ss_cold``, 2026-12-23): 0.56 LSB
+at ss_hot and 0.76 LSB at ss_cold, unchanged.
 
 What is known
 -------------
