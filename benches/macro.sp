@@ -130,8 +130,8 @@ xcalibration_codes calibration_code cal_te0 cal_te1 cal_te2 cal_te3 cal_te4 cal_
 + cal_te7 cal_to0 cal_to1 cal_to2 cal_to3 cal_to4 cal_to5 cal_to6 cal_to7 cal_tf0 cal_tf1
 + cal_tf2 cal_tf3 cal_tf4 cal_tf5 cal_tf6 cal_tf7 vdd 0 codes
 * Four pulses: code 0 settles on the first and is read on the second, code 63
-* settles on the third and is read on the fourth. The copy then idles, which
-* saves about a third of the bench's switching.
+* settles on the third and is read on the fourth. The copy then idles, so it
+* adds no switching to the rest of the search.
 vcalibration_pulses calibration_raw 0 pwl(0 0 0.6n 0 0.64n {vdd} 10.6n {vdd} 10.64n 0 20.6n 0 20.64n {vdd}
 + 30.6n {vdd} 30.64n 0 100.6n 0 100.64n {vdd} 110.6n {vdd} 110.64n 0 120.6n 0 120.64n {vdd} 130.6n {vdd}
 + 130.64n 0)
