@@ -9,7 +9,9 @@ circuit's rows; the list was then rewritten from that run's report, with no
 change to a circuit. ``signoff/ddlp.toml`` did not run in it, because
 ``make test`` stops at the first failed configuration. It ended SIGNOFF PASS
 on the same sizes in a separate run that day (about 16 minutes on two shared
-cores, most of it the planted fault's rerun of its three corners).
+cores, most of it the planted fault's rerun of its three corners). Its benches
+take under a minute each, so a passing CI run should take about 4 minutes
+more than the 67 (an estimate, not a measured run).
 
 Each run's time is from its deck being written to its last log line, read
 from the files in ``build/signoff/bigpico/spec``. The dnl runs (27 minutes

@@ -131,7 +131,8 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 
 ## Known limits of this cut
 
-- CI takes 67 minutes on 8 cores, over its 60-minute aim; the dnl and macro benches are the long tail.
+- CI took 67 minutes on 8 cores for `signoff/bigpico.toml` alone, over its 60-minute aim; the dnl and macro
+  benches are the long tail.
 - The offset (57.5 ps) misses. The first-stage blender's mismatch dominates, and its legs cannot grow until the
   pair's outputs stop feeling the count of enabled legs.
 - The reading's gain error is 3.6% at tt: the lines' own step, read on the first edge after each code step as
