@@ -31,8 +31,8 @@ and then 8 steps. A staged PMOS header powers the analog part down between sampl
 Every figure below comes from `signoff run signoff/bigpico.toml` in the CI run of a fresh clone on 2026-12-23
 (67 minutes on 8 cores, commit 95efb63), with the drawn pair extracted (capacitance) in both paths of every
 bench. The other blocks are simulated from their schematics. That run ended SIGNOFF FAIL only because its
-pending list still held the first circuit's rows; the list was rewritten from its report with no change to a
-circuit, so the next CI run ends SIGNOFF OPEN. The first circuit's column is the schematic CI run of 2026-12-22,
+pending list still held the first circuit's rows. The list was rewritten from its report with no change to a
+circuit, so the next CI run should end SIGNOFF OPEN. No CI run of that commit has finished yet. The first circuit's column is the schematic CI run of 2026-12-22,
 for comparison; the final pair's schematic was not run through these benches. Nothing here is from the model,
 which is not built yet. Open rows stand in `signoff/pending`.
 
