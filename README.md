@@ -141,5 +141,6 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 - A path's delay depends on its input's low time by 0.76 LSB at ss_cold, and the first edge after a long idle
   comes out up to 22 ps late at tt (37 ps at ss_cold). Both paths share it, and the controller discards the first
   decision after `start`.
-- The crossings configuration exists (`make crossings`) but has not been run.
+- At the crossings (`make crossings`, outside CI) T_R shifts 6.51% at ss with low MIM and resistance; dnl is met
+  at all six crossings, and the macro bench was not run there (design note on the crossings).
 - Only rising edges carry the code; falling edges follow the later input of each blender.
