@@ -3,7 +3,7 @@ Delay line step under a supply step during the edge's flight
 .include analog/dcdl.sp
 .include benches/codes.inc
 .include benches/drive.inc
-.csparam low_supply=1.62
+.include benches/lines_zero_full.inc
 
 * SUPPLIES
 * The lines and their codes sit on the local rail, which steps from 1.80 to
@@ -17,30 +17,18 @@ xdrive sig soc 0 edge_drive at=0.5n
 xgate sig soc in soc 0 ingate
 
 * LINES AT CODES 0 AND 63
-vzero code_zero 0 dc 0
-vfull code_full 0 dc 63
-xcodes_zero code_zero z_te0 z_te1 z_te2 z_te3 z_te4 z_te5 z_te6 z_te7 z_to0 z_to1 z_to2 z_to3
-+ z_to4 z_to5 z_to6 z_to7 z_tf0 z_tf1 z_tf2 z_tf3 z_tf4 z_tf5 z_tf6 z_tf7 local 0 codes
-xcodes_full code_full f_te0 f_te1 f_te2 f_te3 f_te4 f_te5 f_te6 f_te7 f_to0 f_to1 f_to2 f_to3
-+ f_to4 f_to5 f_to6 f_to7 f_tf0 f_tf1 f_tf2 f_tf3 f_tf4 f_tf5 f_tf6 f_tf7 local 0 codes
-xzero in z_te0 z_te1 z_te2 z_te3 z_te4 z_te5 z_te6 z_te7 z_to0 z_to1 z_to2 z_to3 z_to4 z_to5
-+ z_to6 z_to7 z_tf0 z_tf1 z_tf2 z_tf3 z_tf4 z_tf5 z_tf6 z_tf7 out_zero local 0 dcdl
-xfull in f_te0 f_te1 f_te2 f_te3 f_te4 f_te5 f_te6 f_te7 f_to0 f_to1 f_to2 f_to3 f_to4 f_to5
-+ f_to6 f_to7 f_tf0 f_tf1 f_tf2 f_tf3 f_tf4 f_tf5 f_tf6 f_tf7 out_full local 0 dcdl
-cwire_zero out_zero 0 8f ; wire estimate, line to detector
-cwire_full out_full 0 8f ; wire estimate, line to detector
-xdetector out_zero out_full first_zero first_full local 0 pdet
+xlines in out_zero out_full local 0 lines_zero_full
 
 .control
-save in out_zero out_full xzero.sd xzero.ld
+save in out_zero out_full xlines.xzero.sd xlines.xzero.ld
 
 * UNDISTURBED
 * Outputs are timed at half the lower supply, which they cross after a step too.
 * Scalars live in set variables, because each tran opens a plot of its own.
 tran 5p 8n
 meas tran t_in when v(in)=0.9 rise=1
-meas tran t_sd when v(xzero.sd)=0.9 rise=1
-meas tran t_ld when v(xzero.ld)=0.9 rise=1
+meas tran t_sd when v(xlines.xzero.sd)=0.9 rise=1
+meas tran t_ld when v(xlines.xzero.ld)=0.9 rise=1
 meas tran t_zero when v(out_zero)=0.81 rise=1
 meas tran t_full when v(out_full)=0.81 rise=1
 let tr_still_ps = 1e12 * (t_full - t_zero) / 63

@@ -2,6 +2,7 @@ Delay line history, one path's delay after the shortest and the longest low time
 
 .include analog/dcdl.sp
 .include benches/codes.inc
+.include benches/lines_zero_full.inc
 .csparam half={vdd/2}
 
 * SUPPLY
@@ -20,19 +21,7 @@ xgate sig vdd in vdd 0 ingate
 cwire_in in 0 5f ; wire estimate, gate to line
 
 * LINES AT CODES 0 AND 63
-vzero code_zero 0 dc 0
-vfull code_full 0 dc 63
-xcodes_zero code_zero z_te0 z_te1 z_te2 z_te3 z_te4 z_te5 z_te6 z_te7 z_to0 z_to1 z_to2 z_to3
-+ z_to4 z_to5 z_to6 z_to7 z_tf0 z_tf1 z_tf2 z_tf3 z_tf4 z_tf5 z_tf6 z_tf7 vdd 0 codes
-xcodes_full code_full f_te0 f_te1 f_te2 f_te3 f_te4 f_te5 f_te6 f_te7 f_to0 f_to1 f_to2 f_to3
-+ f_to4 f_to5 f_to6 f_to7 f_tf0 f_tf1 f_tf2 f_tf3 f_tf4 f_tf5 f_tf6 f_tf7 vdd 0 codes
-xzero in z_te0 z_te1 z_te2 z_te3 z_te4 z_te5 z_te6 z_te7 z_to0 z_to1 z_to2 z_to3 z_to4 z_to5
-+ z_to6 z_to7 z_tf0 z_tf1 z_tf2 z_tf3 z_tf4 z_tf5 z_tf6 z_tf7 out_zero vdd 0 dcdl
-xfull in f_te0 f_te1 f_te2 f_te3 f_te4 f_te5 f_te6 f_te7 f_to0 f_to1 f_to2 f_to3 f_to4 f_to5
-+ f_to6 f_to7 f_tf0 f_tf1 f_tf2 f_tf3 f_tf4 f_tf5 f_tf6 f_tf7 out_full vdd 0 dcdl
-cwire_zero out_zero 0 8f ; wire estimate, line to detector
-cwire_full out_full 0 8f ; wire estimate, line to detector
-xdetector out_zero out_full first_zero first_full vdd 0 pdet
+xlines in out_zero out_full vdd 0 lines_zero_full
 
 .control
 save in out_zero out_full
