@@ -32,18 +32,46 @@ together: 3.6% at tt, 3.3% at ss_cold and 1.7% at ss_hot, against 2%.
 
 Cause
 -----
-The calibration copy now agrees with trsup (6.05 against 6.02 ps at 1.80 V,
+The calibration copy agrees with trsup (6.05 against 6.02 ps at 1.80 V,
 0.5%), since both read settled edges at a tight tolerance (note on bench
 tolerance). The dnl bench and the search both read each code on the first
 edge after its code step. Over codes 0 to 63 that reading spans about 8 ps
 less than the settled one at tt (373 against 381 ps), so the lines' own step
-comes out 2% low. We suspect the blenders' disabled legs, whose inner nodes
-float, so that an enable changed just before an edge moves their charge onto
-the summing node. No run has isolated that yet.
+comes out 2% low.
+
+We first suspected the blenders' disabled legs. Their inner nodes do float:
+after each input edge nint sits about 0.3 V below ground and pint about
+0.35 V above vdd, and both drift back over tens of nanoseconds. A scratch
+bench then timed four dcdl copies on a steady 1.80 V supply at tt (extracted
+pair, 4 um first-stage restore, 10 ns low time, ngspice on the netlist of ``signoff sim
+signoff/bigpico.toml history``, 2026-12-23), each with its code either held
+or stepped 8.6 ns before the read edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - held
+     - first edge after the step
+   * - 56 (from 55)
+     - 3827.77 ps
+     - 3827.77 ps
+   * - 63 (from 62)
+     - 3870.74 ps
+     - 3870.74 ps
+
+The two readings agree to within 0.01 ps, with and without holding the disabled legs'
+inner nodes at the rails, so a code step before an edge moves nothing in a
+line on a steady supply. The legs are not the cause.
+
+What differs is the supply. The macro's paths, and so the dnl bench and the
+search, run on the gated rail behind the header, while the calibration copy,
+trsup and the history bench run on vdd. The supply step bench showed that a
+path's T_R follows the supply during the edge's flight closely (attempt
+record on the supply step), so a droop of the gated rail during each edge
+pair is our next suspect. It has not been run.
 
 Not fixed yet
 -------------
-The cause was found late. The fix belongs in the legs (inner nodes held when
-a leg is disabled) or in the calibration procedure (the calibration copy
-stepping its code just before each read edge, as the search does). Neither
-was built or run, and the gain row stays open.
+The gain row stays open. The attempts are listed in the attempt record on
+the gain.

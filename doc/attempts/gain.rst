@@ -1,0 +1,22 @@
+Gain error of the reading: attempts
+===================================
+
+The project's gain row holds the leading path's own step over the search to
+within 2% of the calibration copy's step, at +150 and -150 ps. The first
+circuit read 3.6% at tt (design note on the error budget).
+
+Attempts
+--------
+1. Disabled legs' inner nodes held at the rails, a minimum NMOS from nint to
+   vss gated by the leg's inverted enable and a minimum PMOS from pint to vdd
+   gated by its enable. On a steady supply at tt the first edge after a code
+   step (55 to 56, 62 to 63) already equals the settled edge to within
+   0.01 ps, and it still does with the hold devices, so there was nothing for
+   them to remove. They added 35 ps of delay at ss_hot and were not kept
+   (scratch bench of the design note on the error budget, 2026-12-23).
+2. First-stage restore pair widened from 2 to 4 um for the history row.
+   Macro bench at tt (``signoff sim signoff/bigpico.toml macro --corner
+   tt``, extracted pair, 2026-12-23): at -150 ps the codes read 26 and 0,
+   with a calibration step of 6.067 ps, an own step of 5.727 ps and a gain
+   error of 5.6%. At +150 ps the same figures came out with the codes
+   swapped. It was not kept.
