@@ -3,14 +3,39 @@
 
 * LINE PAIR
 xpair in sd ld vdd vss ddlp
-csd sd vss 5f ; wire estimate, pair to both coarse blenders
-cld ld vss 5f ; wire estimate, pair to both coarse blenders
+csd sd vss 5f ; wire estimate, pair to driver
+cld ld vss 5f ; wire estimate, pair to driver
+
+* COARSE DRIVERS
+* The first stage integrates from sharp copies of sd and ld, so its phases no
+* longer depend on the pair's slow edges.
+xdrive_short sd sdb vdd vss blend_driver
+xdrive_long ld ldb vdd vss blend_driver
+csdb sdb vss 10f ; wire estimate, driver to four blenders
+cldb ldb vss 10f ; wire estimate, driver to four blenders
 
 * COARSE STAGE
-xeven sd ld te0 te1 te2 te3 te4 te5 te6 te7 ye vdd vss blend
-xodd sd ld to0 to1 to2 to3 to4 to5 to6 to7 yo vdd vss blend
+* The balance blenders take the inputs swapped with the same thermometers, so
+* each driver sees exactly 16 enabled legs at every code. An enabled leg loads
+* its input more than an idle one, and a coarse step moves two enables.
+* The 8 x 8 um node falls from the sharp edge to the inverter's threshold in
+* about 1.2 T_D at tt with all legs on one input, so with 7 of them it has not
+* crossed when the late input arrives. The balance nodes are 4 x 4 um to save
+* power, since 2 x 2 um bent the coarse phases.
+* Legs of 0.6/0.7 um (11 mV threshold sigma) and 1.2 um enables keep the
+* drivers' load and the power row in hand.
+xeven sdb ldb te0 te1 te2 te3 te4 te5 te6 te7 ye vdd vss blend cap_side=8 n_width=10 p_width=18
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
+xodd sdb ldb to0 to1 to2 to3 to4 to5 to6 to7 yo vdd vss blend cap_side=8 n_width=10 p_width=18
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
+xeven_balance ldb sdb te0 te1 te2 te3 te4 te5 te6 te7 yeb vdd vss blend cap_side=4 n_width=2 p_width=4
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
+xodd_balance ldb sdb to0 to1 to2 to3 to4 to5 to6 to7 yob vdd vss blend cap_side=4 n_width=2 p_width=4
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
 cye ye vss 3f ; wire estimate, coarse to fine
 cyo yo vss 3f ; wire estimate, coarse to fine
+cyeb yeb vss 3f ; wire estimate, balance output left open
+cyob yob vss 3f ; wire estimate, balance output left open
 
 * FINE STAGE
 * The balance blender takes the inputs swapped, so ye and yo each drive exactly
@@ -19,10 +44,12 @@ cyo yo vss 3f ; wire estimate, coarse to fine
 * Both use a 5 x 5 um MIM and an n 5/0.5, p 7/0.5 inverter (2.5 and 3.1 mV), since
 * their inputs are only T_D/8 apart. The node still falls over a few of those
 * spacings, which the k sweep needs while ye and yo slew over about 300 ps.
+* Their restore pairs are 4 um wide, as in the first stage, so that the nodes
+* reach the rail within the shortest low time.
 xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd vss blend cap_side=5 n_width=5 p_width=7
-+ leg_width=0.84 leg_length=1 enable_width=1.68
++ leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
 xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd vss blend cap_side=5 n_width=5 p_width=7
-+ leg_width=0.84 leg_length=1 enable_width=1.68
++ leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
 cyb yb vss 3f ; wire estimate, balance output left open
 
 * OUTPUT BUFFER

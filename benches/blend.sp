@@ -39,13 +39,22 @@ xtf6 kf tf6 vdd 0 therm_bit index=6
 xtf7 kf tf7 vdd 0 therm_bit index=7
 
 * DELAY LINE PAIR AND BOTH STAGES
+* As in the delay line, with the coarse drivers and the balance blenders.
 xpair in sd ld vdd 0 ddlp
-xeven sd ld te0 te1 te2 te3 te4 te5 te6 te7 ye vdd 0 blend
-xodd sd ld to0 to1 to2 to3 to4 to5 to6 to7 yo vdd 0 blend
+xdrive_short sd sdb vdd 0 blend_driver
+xdrive_long ld ldb vdd 0 blend_driver
+xeven sdb ldb te0 te1 te2 te3 te4 te5 te6 te7 ye vdd 0 blend cap_side=8 n_width=10 p_width=18
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
+xodd sdb ldb to0 to1 to2 to3 to4 to5 to6 to7 yo vdd 0 blend cap_side=8 n_width=10 p_width=18
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
+xeven_balance ldb sdb te0 te1 te2 te3 te4 te5 te6 te7 yeb vdd 0 blend cap_side=4 n_width=2 p_width=4
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
+xodd_balance ldb sdb to0 to1 to2 to3 to4 to5 to6 to7 yob vdd 0 blend cap_side=4 n_width=2 p_width=4
++ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
 xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd 0 blend cap_side=5 n_width=5 p_width=7
-+ leg_width=0.84 leg_length=1 enable_width=1.68
++ leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
 xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd 0 blend cap_side=5 n_width=5 p_width=7
-+ leg_width=0.84 leg_length=1 enable_width=1.68
++ leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
 
 * LOAD
 xload yf 0 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_2

@@ -107,7 +107,7 @@ Findings on the changes made during the first cut
    * - RV1
      - sd and ld drive 15 to 1 and 1 to 15 enabled legs as the coarse code goes 0 to 7; at 2 ps per leg the coarse steps come out 2.0 and 8.8 ps, about 0.6 LSB of DNL.
      - high
-     - Tried: swapped-input twins of both first-stage blenders. They doubled the pair's load, raised the ss_hot shift to 6.37% and T_I by 0.4 ns, and the tt DNL went from 0.31 to 0.37 LSB, so they were removed.
+     - Tried: swapped-input twins of both first-stage blenders. They doubled the pair's load, raised the ss_hot shift to 6.37% and T_I by 0.4 ns, and the tt DNL went from 0.31 to 0.37 LSB, so they were removed. They came back as the balance blenders once the coarse drivers took their load off the pair (findings on the coarse drivers).
      - dnl row met at every corner, worst 0.53 LSB (ff_hot); the largest steps sit at the coarse boundaries.
    * - RV2
      - With MIMs on the idle rail every MIM draws its charge from vddv on one edge, so the droop of that edge doubles.
@@ -198,8 +198,8 @@ findings are open unless a row says otherwise.
    * - RV3-1
      - IS1 kept 0.21 um2 legs, which by the plan's own figures puts 3 sigma of the offset at about 40 to 43 ps.
      - high
-     - None yet: IS1's larger legs broke the dnl row (RV2-1). The next attempt is a pair output that does not feel the count of enabled legs.
-     - offset row, missed (README). Open.
+     - Coarse drivers give IS1 sharp inputs, and balance blenders hold the count of enabled legs on each driver (note on the coarse drivers). IS1's legs are 0.6/0.7 um with 1.2 um enables.
+     - offset row (README); path bench IS1 2.59 ps at code 0.
    * - RV3-2
      - Only trsup and the calibration copy discard the late first edge after the operating point; the offset bench still reads it, and no bench times the first edge after a code step.
      - high
@@ -235,6 +235,68 @@ findings are open unless a row says otherwise.
      - low
      - None yet.
      - hdr bench judges droop on its stand-in load after the rail is up. Not covered for a pair during the main stage's turn-on.
+
+Findings on the coarse drivers
+------------------------------
+
+The coarse drivers, the balanced first stage and the matched legs changed the
+plan's section on the interpolators. One fresh reviewer got only the
+specification and the changed plan, worked cases by hand, ran no simulation,
+and reported while the sizes were still being set. The changed plan it read
+had 0.84/1 um legs with pull-ups and 8 x 8 um balance nodes. The power row
+then missed, and the legs, pull-ups and balance nodes changed as the note on
+the coarse drivers records. Runs are at tt on the extracted pair on
+2026-12-23 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result now
+   * - RV4-1
+     - The pair was centred on blenders whose legs were 0.42/0.5 um (the parameter names did not match), and the driver's input adds about 6 um2 of gate, so the lines' supply balance may move.
+     - high
+     - The driver's input inverter was sized to the gate area that the two blenders put on sd and ld then, about 9.4 um2 with the legs' pull-ups counted (16 legs of 0.21 um2 input and 0.36 um2 pull-up gate, plus the restore gates). The counts were not re-centred.
+     - ddlp bench: td_shift 1.41% at tt (1.57% before). trsup: tr_supply 2.30% at tt. Other corners: CI run (README).
+   * - RV4-2
+     - sd and ld reach the drivers with different slopes that move with supply, so T_D at the driver outputs can shift by about 1% with supply. The drivers are outside the drawn pair.
+     - medium
+     - None in the layout: the drivers stay in dcdl. The trsup bench times the whole line, so its tr_supply figure includes the drivers. The ddlp bench loads each driver with 0.15 pF for its 32 legs.
+     - trsup: tr_supply 2.30% at tt. T_D at the driver outputs is not printed by any bench.
+   * - RV4-3
+     - A node that reaches the threshold exactly at T_D crosses during the late legs' ramp, and the phase at k = 1 comes early, worst at ff and 1.98 V.
+     - high
+     - The 8 x 8 um node takes about 1.2 T_D at tt from the driver's edge to its midpoint with all legs on one input.
+     - blend bench at tt: 0.011 to 0.035 step; at ff_cold 0.011 to 0.031 step over 1.62 to 1.98 V (blend_phase). dnl row at every corner: CI run (README).
+   * - RV4-4
+     - The balance blenders equalise the count of enabled legs, but the enabled ld legs sit on nodes that have fallen by code-dependent amounts, which can bow the coarse phases by about 1 ps.
+     - medium
+     - None beyond the balance.
+     - dnl bench at tt: coarse phases within 0.3 LSB of the line (scratch sweep, note on the coarse drivers). INL at every corner: CI run.
+   * - RV4-5
+     - Active power is not recomputed; about 0.4 mW more is estimated.
+     - medium
+     - Measured 1.745 mW. The legs lost their pull-ups, IS1's legs went to 0.6/0.7 um with 1.2 um enables, and the balance nodes to 4 x 4 um.
+     - power bench at tt: 1.469 mW (limit 1.6).
+   * - RV4-6
+     - Each driver edge draws about 0.45 pC from the gated rail inside the other path's T_D window, which can move T_D by about 0.6% with skew and code.
+     - medium
+     - None. With the smaller legs the charge per edge is about a third lower than estimated.
+     - Not covered: no bench sweeps the skew across one T_D on the gated rail. The offset row (zero skew) and the function rows (+150 and -150 ps) see it at their own skews.
+   * - RV4-7
+     - The mismatch and linearity evidence was for a 4 x 4 um node and one dcdl at tt.
+     - low
+     - The path, offset and dnl benches were run on the built sizes.
+     - path bench, 30 samples: IS1 2.59 ps at code 0 and 4.30 ps at code 63, IS2 1.83 and 1.85 ps. Offset and dnl: README.
+   * - RV4-8
+     - Nothing catches a repeat of the dropped leg sizes.
+     - low
+     - The leg sizes of blend and blend_leg now default to zero, and the kit's model refuses a zero-width device, so a misspelt name stops the run.
+     - One-device deck with w = 0 at tt: ngspice stops with "could not find a valid modelname".
 
 Not reviewed
 ------------

@@ -164,3 +164,7 @@ What the attempts show
 
 The circuit on the branch is the unchanged one. The row stays open at 25 to
 36% over the corners, and it now has three recorded attempts.
+
+With the coarse drivers and the balance blenders (note on the coarse
+drivers), the built circuit reads 31.0% at tt (``signoff sim
+signoff/bigpico.toml droop_step --corner tt``, 2026-12-23).

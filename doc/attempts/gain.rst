@@ -20,3 +20,8 @@ Attempts
    with a calibration step of 6.067 ps, an own step of 5.727 ps and a gain
    error of 5.6%. At +150 ps the same figures came out with the codes
    swapped. It was not kept.
+3. Coarse drivers in front of the first stage, balance blenders, no leg
+   pull-ups (note on the coarse drivers). Macro bench at tt (``signoff sim
+   signoff/bigpico.toml macro --corner tt``, 2026-12-23): codes 26 and 0 at
+   +150 and -150 ps, calibration step 5.955 ps, own step 5.853 ps, gain error
+   1.70%, within the row's 2% at tt. The other corners are in the README.

@@ -25,3 +25,9 @@ Attempts
 4. Enabled legs' nint held at vdd by a PMOS gated by the leg's input,
    scratch bench at ss_cold: +1.53 ps at code 0 against +4.18 ps, and
    120 ps more delay on every rising edge.
+5. Coarse drivers in front of the first stage and no leg pull-ups (note on
+   the coarse drivers), with 4 um restore pairs in both stages, the built
+   circuit (``signoff sim`` of the history deck at each corner, 2026-12-23):
+   0.247 LSB at tt and 0.418 LSB at ss_hot. With 2 um pairs in the second
+   stage the same design read 0.273 LSB at tt, 0.365 LSB at ss_cold and
+   0.448 LSB at ss_hot.

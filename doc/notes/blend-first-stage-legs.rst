@@ -50,3 +50,10 @@ Fix
 IS1 went back to the first circuit's legs, MIM and inverter. IS2 keeps the
 matched legs, which see no change of enabled count on ye and yo. The cost is
 IS1's mismatch (offset breakdown note).
+
+Later
+-----
+The coarse drivers now give the first stage its own sharp copies of sd and
+ld, and balance blenders hold the count of enabled legs on each driver, so
+the count no longer reaches the pair (note on the coarse drivers). The first
+stage's legs then grew to 0.6/0.7 um with 1.2 um enables.

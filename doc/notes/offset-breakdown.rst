@@ -25,12 +25,14 @@ signoff/bigpico.toml path --corner tt --samples 30``, 2026-12-23):
      - first circuit (schematic)
      - pair recentred, own input gate (extracted pair)
      - matched legs in both stages (schematic pair of the first circuit)
-     - as built (extracted pair)
+     - CI run of commit 95efb63 (extracted pair)
+     - coarse drivers, as built (extracted pair)
    * - input gate
      - 1.0
      - 4.50
      - 0.48
      - not run
+     - 0.49
      - 0.49
    * - gate output to sd (driver, short line, buffer)
      - 4.0
@@ -38,36 +40,42 @@ signoff/bigpico.toml path --corner tt --samples 30``, 2026-12-23):
      - 3.22
      - 14.4
      - 2.81
+     - 2.82
    * - gate output to ld
      - 4.0
      - 16.2
      - 3.80
      - not run
      - 4.96
+     - 4.97
    * - T_D, share of T_D
      - 1%
      - 4.33%
      - 1.09%
      - 4.74%
      - 1.45%
+     - 1.44%
    * - IS1, code 0 / 63
      - 3.5
      - 10.1 / 11.8
      - 9.6 / 11.4
      - 4.3 / 4.6
      - 17.5 / 11.0
+     - 2.59 / 4.30
    * - IS2, code 0 / 63
      - 2.0
      - 10.1 / 11.5
      - 11.3 / 12.3
      - 1.3 / 1.6
      - 5.3 / 5.6
+     - 1.83 / 1.85
    * - output buffer
      - 1.5
      - 4.25
      - 3.35
      - 0.97
      - 0.96
+     - 0.76
 
 What each step changed:
 
@@ -77,14 +85,20 @@ What each step changed:
 - Matched legs (0.84/1 um input, 1.68/0.15 um enable) in both stages, an 8 x 8
   um IS1 node and larger output inverters took IS1 to 4.3 ps and IS2 to
   1.3 ps. In the first stage they broke the DNL row, which is why the column
-  as built differs (note on the first-stage legs), so IS1 went back to the
+  of the CI run differs (note on the first-stage legs), so IS1 went back to the
   first circuit's small legs.
 - With IS1 back at the first circuit's sizes, IS1's sigma came out 17.5 ps at
-  code 0 against 10.1 ps in the first circuit. Its input now rises faster,
+  code 0 against 10.1 ps in the first circuit. In that run IS2 had the small
+  legs too, whatever its instances asked for (note on the blender leg sizes). Its input now rises faster,
   and IS2's input edge (IS1's output) is slower than with the large output
   inverter, which doubles IS2's sigma against the matched-legs column.
 
-The offset row itself is in the README, from the CI run. IS1 is what is left
-to fix, and its legs cannot grow without breaking the coarse steps, so the
-next attempt is to make the pair's outputs insensitive to the count of
-enabled legs (for example a buffer per blender), then grow IS1's legs.
+- The coarse drivers give the first stage sharp copies of sd and ld, and
+  balance blenders hold the count of enabled legs on each driver, so IS1's
+  legs could grow (note on the coarse drivers). IS1 at code 63 is worse than
+  at code 0, since the legs lost their pull-ups and the node floats between
+  the early input's edge and the late one's when no leg is enabled on the
+  early input. The last column is from ``signoff sim signoff/bigpico.toml
+  path --corner tt``, 2026-12-23, which runs the 30 samples of the rows.
+
+The offset row itself is in the README.
