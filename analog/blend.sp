@@ -35,12 +35,16 @@ xlb6 b t6 sum vss blend_leg leg_width={leg_width} leg_length={leg_length} enable
 xlb7 b t7 sum vss blend_leg leg_width={leg_width} leg_length={leg_length} enable_width={enable_width}
 
 * RESTORE
-* The legs have no pull-ups of their own. This pair restores the node once both
-* inputs are low, so falling edges are not interpolated and only the rising
-* edge carries the code. Its width sets how far the node recovers within the
-* shortest low time.
-xmra restore a vdd vdd sky130_fd_pr__pfet_01v8 w={restore_width} l=0.15 ad={0.29*restore_width} as={0.29*restore_width} pd={2*restore_width+0.58} ps={2*restore_width+0.58} ; off as soon as either input rises
-xmrb sum b restore vdd sky130_fd_pr__pfet_01v8 w={restore_width} l=0.15 ad={0.29*restore_width} as={0.29*restore_width} pd={2*restore_width+0.58} ps={2*restore_width+0.58}
+* The legs have no pull-ups of their own. These two series pairs restore the
+* node once both inputs are low, so falling edges are not interpolated and only
+* the rising edge carries the code. Their width sets how far the node recovers
+* within the shortest low time. One pair alone couples only its node-side input
+* into the node, and in the second stage the early input swaps between ye and yo
+* at every coarse step, which bent the coarse boundaries by up to 0.8 LSB.
+xmra restore_a a vdd vdd sky130_fd_pr__pfet_01v8 w={restore_width/2} l=0.15 ad={0.145*restore_width} as={0.145*restore_width} pd={restore_width+0.58} ps={restore_width+0.58}
+xmrb sum b restore_a vdd sky130_fd_pr__pfet_01v8 w={restore_width/2} l=0.15 ad={0.145*restore_width} as={0.145*restore_width} pd={restore_width+0.58} ps={restore_width+0.58}
+xmrc restore_b b vdd vdd sky130_fd_pr__pfet_01v8 w={restore_width/2} l=0.15 ad={0.145*restore_width} as={0.145*restore_width} pd={restore_width+0.58} ps={restore_width+0.58}
+xmrd sum a restore_b vdd sky130_fd_pr__pfet_01v8 w={restore_width/2} l=0.15 ad={0.145*restore_width} as={0.145*restore_width} pd={restore_width+0.58} ps={restore_width+0.58}
 
 * SUMMING NODE
 * The MIM sits on vdd, the rail the node idles at, so the node comes up high

@@ -1,10 +1,10 @@
 Supply step during an edge's flight: measurement
 ================================================
 
-The plan asks that a cycle's T_R move by at most 6% when the supply of two
-dcdl copies (codes 0 and 63) steps from 1.80 to 1.62 V in 1 ns at launch, at
-launch + S and at launch + L (project row droop_step). The pair cancels a
-supply change only while both lines see it for their whole flight.
+The project's droop_step row holds a cycle's T_R to a 6% change when the
+supply of two dcdl copies (codes 0 and 63) steps from 1.80 to 1.62 V in 1 ns
+at launch, at launch + S and at launch + L. The pair cancels a supply change
+only while both lines see it for their whole flight.
 
 Measured
 --------

@@ -12,42 +12,44 @@ The step is T_R = T_D/64. T_D is the difference between the two lines of a diffe
 a long line of low-threshold cells and a short line of standard-threshold cells, sized so that both move by the
 same amount when the supply moves. The pair is drawn (`layout/ddlp.py`), and its extracted netlist sits in both
 paths of every bench. T_D is 366 ps at tt on the extracted pair. Two cascaded phase blenders split T_D into 8
-and then 8 steps. A staged PMOS header powers the analog part down between samples.
+and then 8 steps. The first stage takes sharp copies of the pair's outputs from two coarse drivers, and balance
+blenders keep the count of enabled legs on each driver the same at every code. A staged PMOS header powers the
+analog part down between samples.
 
 ```
                  always-on vdd                       gated rail vddv (behind hdr)
  pd ────────┬─────────────────────────> hdr ──> vddv
             │
- sig_a ── in gate ─────────────> dcdl_a  (ddlp, IS1 even/odd, IS2) ──┐
- sig_b ── in gate ─────────────> dcdl_b  (ddlp, IS1 even/odd, IS2) ──┴─> pdet ──┐
-               te/to/tf a[23:0] ──> dcdl_a                                       │ a_first
-               te/to/tf b[23:0] ──> dcdl_b                                       │ b_first
- clk, start ──> bigpico_ctrl + 2 x bigpico_dec <───── iso (clamp, AND pd_n) <────┘
+ sig_a ── in gate ──> dcdl_a  (ddlp, coarse drivers, IS1 even/odd and balance, IS2) ──┐
+ sig_b ── in gate ──> dcdl_b  (ddlp, coarse drivers, IS1 even/odd and balance, IS2) ──┴─> pdet ──┐
+               te/to/tf a[23:0] ──> dcdl_a                                                       │ a_first
+               te/to/tf b[23:0] ──> dcdl_b                                                       │ b_first
+ clk, start ──> bigpico_ctrl + 2 x bigpico_dec <───── iso (clamp, AND pd_n) <────────────────────┘
                      └──> dcca, dccb, done
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bigpico.toml` in the CI run of a fresh clone on 2026-12-23
-(67 minutes on 8 cores, commit 95efb63), with the drawn pair extracted (capacitance) in both paths of every
-bench. The other blocks are simulated from their schematics. That run ended SIGNOFF FAIL only because its
-pending list still held the first circuit's rows. The list was rewritten from its report with no change to a
-circuit, so the next CI run should end SIGNOFF OPEN. No CI run of that commit has finished yet. The first circuit's column is the schematic CI run of 2026-12-22,
-for comparison; the final pair's schematic was not run through these benches. Nothing here is from the model,
-which is not built yet. Open rows stand in `signoff/pending`.
+The figures below come from `signoff run signoff/bigpico.toml` in a CI run of a fresh clone on 2026-12-23
+(`.ci/run` with an empty HOME, 45 minutes for the sign-off on 8 cores, commit 0d3190b), with the drawn pair
+extracted (capacitance) in both paths of every bench and the other blocks simulated from their schematics.
+The rows dnl, gain and history changed after that run, when the second stage's restore pairs were split
+into two symmetric halves; their figures come from `signoff sim` runs of the final circuit at the corners
+named (@RUNS@). The first circuit's column is the schematic CI run of 2026-12-22, for comparison. Nothing here
+is from the model, which is not built yet. Open rows stand in `signoff/pending`.
 
 | row | limit | first circuit, schematic | now, extracted pair | worst corner | margin | status |
 |---|---|---|---|---|---|---|
-| tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.61 to 8.65 ps | ss_hot, 1.62 V | 1.35 ps | met |
-| tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.27% | ss_hot | 0.73 | met |
-| tr_supply_stretch | at most 3% | 5.67% | 5.27% | ss_hot | | stretch, missed |
-| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.61 LSB | ff_hot | 0.09 | met |
-| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 57.5 ps | tt | -17.5 ps | missed, pending |
-| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 13.0 ns | ss_hot | 7.0 ns | met |
-| power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.27 mW | tt | 0.33 mW | met |
+| tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.54 to 8.48 ps | ss_hot, 1.62 V | 1.52 ps | met |
+| tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.11% | ss_hot | 0.89 | met |
+| tr_supply_stretch | at most 3% | 5.67% | 5.11% | ss_hot | | stretch, missed |
+| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | @DNL@ | | | |
+| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 24.5 ps | tt | 15.5 ps | met |
+| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.4 ns | ss_hot | 7.6 ns | met |
+| power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.47 mW | tt | 0.13 mW | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA | ff_hot | 2.84 uA | met |
-| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 1.21 LSB | tt | 1.79 | met |
-| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 2.09 LSB | ss_cold | 0.91 | met |
+| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.69 LSB | tt | 2.31 | met |
+| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.55 LSB | ss_cold | 1.45 | met |
 | model_tr, ctrl_bench, ctrl_reset, flow_slack, flow_violations | | not built | not built | | | pending |
 | bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.0 to 42.0% | | | for the datasheet |
 
@@ -55,29 +57,26 @@ The project's own rows from the same run:
 
 | row | limit | now, extracted pair | worst corner | status |
 |---|---|---|---|---|
-| tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.61 to 8.65 ps (trsup figures of the run above; the row was added after it) | ss_hot | met |
-| td_shift: T_D shift on the pair with its blender load | at most 5% | 4.96% | ss_cold | met |
-| decision_margin: latch update to clk fall | at least 2 ns | 2.33 ns | ss_hot | met |
-| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.62% | tt | missed, pending |
-| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 2.21 LSB | tt | met |
-| droop_step: 1 ns supply step during an edge's flight | at most 6% | 36.4% | ss_cold | missed, pending |
-| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.76 LSB | ss_cold | missed, pending |
+| tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.54 to 8.48 ps | ss_hot | met |
+| td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% | ss_hot | met |
+| decision_margin: latch update to clk fall | at least 2 ns | 2.94 ns | ss_hot | met |
+| gain: leading path's own T_R against the calibration copy's | at most 2% | @GAIN@ | | |
+| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.69 LSB | tt | met |
+| droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.7% | ss_cold | missed, pending |
+| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | @HIST@ | | |
 | header_inrush: peak current at release | at most 30 mA | 22.0 mA | ff_cold | met |
 | wake_held_input: wrong decisions with an input held at release | 0 | 0 | | met |
-| blend_phase: first-stage phase error | at most 0.1 step | 0.122 step | ff_cold, 1.62 V | missed, pending |
-| path sigmas under mismatch (input gate, sd, output buffer) | 1, 4, 1.5 ps | 0.49, 2.81, 0.96 ps | tt | met |
-| path sigmas under mismatch (ld, T_D, IS1, IS2) | 4 ps, 1%, 3.5 ps, 2 ps | 4.96 ps, 1.45%, 17.5 ps, 5.6 ps | tt | missed, pending |
-| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.47 ns at tt, 5.83 ns | ss_hot | missed, pending |
+| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.033 and 0.067 step | ff_cold | met |
+| path sigmas under mismatch (input gate, sd, IS1 at code 0, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 2, 2, 1.5 ps | 0.49, 2.82, 2.60, 1.87, 1.87, 0.75 ps | tt | met |
+| path sigmas under mismatch (ld, T_D, IS1 at code 63) | 4 ps, 1%, 3.5 ps | 4.97 ps, 1.44%, 4.33 ps | tt | missed, pending |
+| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.31 ns at tt, 5.21 ns | ss_hot | missed, pending |
 
 The drawn pair alone (`signoff run signoff/ddlp.toml`, 2026-12-23) ends SIGNOFF PASS: DRC clean in KLayout and
-Magic, LVS matched, T_D shift 1.57% (tt), 3.16% (ss_hot) and 3.80% (ff_cold) against 5%, and its planted layout
+Magic, LVS matched, T_D shift 1.40% (tt), 3.95% (ss_hot) and 1.82% (ff_cold) against 5%, and its planted layout
 fault caught.
 
-At +150 ps the macro reads DCCB - DCCA = 26 at tt (T_R 6.05 ps from the calibration copy, 157 ps), 18 at ss_hot
-(T_R 8.72 ps) and 34 at ff_cold. At tt the 1.21 LSB of error splits into 0.53 LSB of gain (the lines' own step
-against the calibration copy's), 0.42 LSB of INL at code 26 and 0.26 LSB of quantisation (design note on the
-error budget). The plain buffer line moves 24 to 42% across the same supply range where T_R moves at most
-5.27%.
+At +150 ps the macro reads DCCB - DCCA = 26 at tt in the CI run (T_R 5.95 ps from the calibration copy). The
+plain buffer line moves 24 to 42% across the same supply range where T_R moves at most 5.11%.
 
 ## Pins
 
@@ -121,7 +120,7 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 
 | folder | contents |
 |---|---|
-| `analog/` | one hand-written subcircuit per block: `ddlp`, `blend`, `dcdl`, `pdet`, `hdr`, `ingate`, `bigpico` |
+| `analog/` | one hand-written subcircuit per block: `ddlp`, `blend_driver`, `blend`, `dcdl`, `pdet`, `hdr`, `ingate`, `bigpico` |
 | `layout/` | `ddlp.py`, the klayout.db script of the drawn pair, and `plot.py` for its picture |
 | `rtl/` | `bigpico_ctrl`, `bigpico_dec` and the co-simulation wrapper `bigpico_cosim` |
 | `benches/` | ngspice decks, one per figure, the includes they share, and the dnl bench's code staircase with its generator |
@@ -131,16 +130,16 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 
 ## Known limits of this cut
 
-- CI took 67 minutes on 8 cores for `signoff/bigpico.toml` alone, over its 60-minute aim; the dnl and macro
-  benches are the long tail.
-- The offset (57.5 ps) misses. The first-stage blender's mismatch dominates, and its legs cannot grow until the
-  pair's outputs stop feeling the count of enabled legs.
-- The reading's gain error is 3.6% at tt: the lines' own step, read on the first edge after each code step as
-  the search uses it, sits under the calibration copy's settled step.
-- A supply step during an edge's flight moves that cycle's T_R by 25 to 36%, set by the blenders after the pair.
-- A path's delay depends on its input's low time by 0.76 LSB at ss_cold, and the first edge after a long idle
-  comes out up to 22 ps late at tt (37 ps at ss_cold). Both paths share it, and the controller discards the first
-  decision after `start`.
-- At the crossings (`make crossings`, outside CI) T_R shifts 6.51% at ss with low MIM and resistance; dnl is met
-  at all six crossings, and the macro bench was not run there (design note on the crossings).
+- A supply step during an edge's flight moves that cycle's T_R by about 31% at tt, set by the blenders after
+  the pair. Three filtered-rail attempts are recorded; the one that met the row broke the history row.
+- A path's delay depends on its input's low time by up to 0.42 LSB at ss_hot (0.25 at tt), from the summing
+  nodes' restore after the falling edges.
+- The first edge after a long idle comes out late, by about 20 ps at ss_cold before the coarse drivers, from the
+  inner nodes of the short line's first stack (design note on history). Both paths share it, and the controller
+  discards the first decision after `start`.
+- The first stage's sigma is 4.30 ps at code 63 against 3.5 ps, since its node floats between the two inputs'
+  edges when no leg is enabled on the early one. At code 0 it is 2.59 ps.
+- T_D's sigma (1.44%) and the long line's (4.97 ps) stay over their budgets of 1% and 4 ps.
+- T_I is 3.29 ns at tt against 2.5 ns, set by the pair's short line and the first stage's node.
+- The crossings (`make crossings`, outside CI) were run before the coarse drivers (design note on the crossings).
 - Only rising edges carry the code; falling edges follow the later input of each blender.
