@@ -271,7 +271,7 @@ the coarse drivers records. Runs are at tt on the extracted pair on
      - A node that reaches the threshold exactly at T_D crosses during the late legs' ramp, and the phase at k = 1 comes early, worst at ff and 1.98 V.
      - high
      - The 8 x 8 um node takes about 1.2 T_D at tt from the driver's edge to its midpoint with all legs on one input.
-     - blend bench at tt: 0.011 to 0.035 step; at ff_cold 0.011 to 0.031 step over 1.62 to 1.98 V (blend_phase). dnl row at every corner: CI run (README).
+     - blend bench, CI run of commit 0d3190b: 0.006 to 0.015 step at tt and at most 0.033 step at ff_cold, 1.98 V (blend_phase). dnl row: README, after the symmetric restore (note on the restore pair).
    * - RV4-4
      - The balance blenders equalise the count of enabled legs, but the enabled ld legs sit on nodes that have fallen by code-dependent amounts, which can bow the coarse phases by about 1 ps.
      - medium

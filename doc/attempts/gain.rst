@@ -22,6 +22,12 @@ Attempts
    swapped. It was not kept.
 3. Coarse drivers in front of the first stage, balance blenders, no leg
    pull-ups (note on the coarse drivers). Macro bench at tt (``signoff sim
-   signoff/bigpico.toml macro --corner tt``, 2026-12-23): codes 26 and 0 at
-   +150 and -150 ps, calibration step 5.955 ps, own step 5.853 ps, gain error
-   1.70%, within the row's 2% at tt. The other corners are in the README.
+   signoff/bigpico.toml macro --corner tt``, 2026-12-23, 2 um restore pairs in
+   the second stage): codes 26 and 0 at +150 and -150 ps, calibration step
+   5.955 ps, own step 5.853 ps, gain error 1.70%. With 4 um restore pairs in
+   both stages, the CI run of a fresh clone on commit 0d3190b read 2.08% at
+   tt, 4.64% at ss_cold and 0.29 to 0.63% at ss_hot, ff_cold and ff_hot. The
+   row stays open at ss_cold. The symmetric restore pairs of the final circuit
+   were not run through the macro bench before its CI run.
+
+The three attempts leave the row open. The cause at ss_cold was not isolated.

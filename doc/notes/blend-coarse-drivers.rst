@@ -160,3 +160,7 @@ node, which the restore pair does while both inputs are low, so they were
 removed from both stages. The IS1 restore pair went from 2 to 4 um, which
 the note on history found to bring the node to the rail within the shortest
 low time at ss_cold.
+
+The restore was later split into two symmetric series pairs, since a single
+pair kicked the second stage's node from one input only (note on the restore
+pair and the coarse boundaries).

@@ -57,3 +57,14 @@ Misses
   cells' own gate and drain capacitance a larger share of each node, which
   moves the two lines' supply balance, but no run has isolated it. It is a
   pending row of the project's own.
+
+Later: coarse drivers
+---------------------
+The figures above were run before the coarse drivers went in. A run of the
+trsup and macro benches at the six crossings on commit 0d3190b (``signoff sim
+signoff/crossings.toml trsup macro``, 2026-12-23, at low priority beside a CI
+run) was stopped after 40 minutes to free the machine. Only the macro at ff,
+1.62 V and 125 C with low passives finished: 0.46 LSB of error at +150 and
+-150 ps, against 3, with a gain error of 0.91%. Its trsup runs and the other
+crossings have no figure, and nothing was run at the crossings with the
+final restore. The crossing_tr_supply and crossings pending items stay open.

@@ -33,9 +33,11 @@ analog part down between samples.
 The figures below come from `signoff run signoff/bigpico.toml` in a CI run of a fresh clone on 2026-12-23
 (`.ci/run` with an empty HOME, 45 minutes for the sign-off on 8 cores, commit 0d3190b), with the drawn pair
 extracted (capacitance) in both paths of every bench and the other blocks simulated from their schematics.
-The rows dnl, gain and history changed after that run, when the second stage's restore pairs were split
-into two symmetric halves; their figures come from `signoff sim` runs of the final circuit at the corners
-named (@RUNS@). The first circuit's column is the schematic CI run of 2026-12-22, for comparison. Nothing here
+After that run the blenders' restore pairs were split into two symmetric halves (design note on the restore
+pair), which moved the dnl row. The dnl figures and the gain figures at tt, ss_cold and ss_hot come from the CI run of the final circuit
+(commit 88255b9), read from its run folders before it finished; the history figures from `signoff sim` runs of
+the final circuit at tt and ss_hot. The other rows
+were not rerun on the final circuit before its own CI run. The first circuit's column is the schematic CI run of 2026-12-22, for comparison. Nothing here
 is from the model, which is not built yet. Open rows stand in `signoff/pending`.
 
 | row | limit | first circuit, schematic | now, extracted pair | worst corner | margin | status |
@@ -43,7 +45,7 @@ is from the model, which is not built yet. Open rows stand in `signoff/pending`.
 | tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.54 to 8.48 ps | ss_hot, 1.62 V | 1.52 ps | met |
 | tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.11% | ss_hot | 0.89 | met |
 | tr_supply_stretch | at most 3% | 5.67% | 5.11% | ss_hot | | stretch, missed |
-| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | @DNL@ | | | |
+| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.56 LSB (0.81 LSB before the symmetric restore) | ff_cold | 0.14 | met |
 | offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 24.5 ps | tt | 15.5 ps | met |
 | wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.4 ns | ss_hot | 7.6 ns | met |
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.47 mW | tt | 0.13 mW | met |
@@ -60,10 +62,10 @@ The project's own rows from the same run:
 | tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.54 to 8.48 ps | ss_hot | met |
 | td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% | ss_hot | met |
 | decision_margin: latch update to clk fall | at least 2 ns | 2.94 ns | ss_hot | met |
-| gain: leading path's own T_R against the calibration copy's | at most 2% | @GAIN@ | | |
+| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.60% at ss_cold, 1.11% at tt (final circuit, CI run of 88255b9; 4.64% before the symmetric restore) | ss_cold | missed, pending |
 | droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.69 LSB | tt | met |
 | droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.7% | ss_cold | missed, pending |
-| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | @HIST@ | | |
+| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 LSB (ss_hot), 0.27 LSB (tt) | ss_hot | missed, pending |
 | header_inrush: peak current at release | at most 30 mA | 22.0 mA | ff_cold | met |
 | wake_held_input: wrong decisions with an input held at release | 0 | 0 | | met |
 | blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.033 and 0.067 step | ff_cold | met |
