@@ -41,14 +41,15 @@ cyob yob vss 3f ; wire estimate, balance output left open
 * The balance blender takes the inputs swapped, so ye and yo each drive exactly
 * eight enabled legs at every code. Without it the coarse spacing moved by 2 ps
 * per leg, about 0.3 fine step of bow.
-* Both use a 5 x 5 um MIM and an n 5/0.5, p 7/0.5 inverter (2.5 and 3.1 mV), since
-* their inputs are only T_D/8 apart. The node still falls over a few of those
+* Both use an n 7/0.5, p 10/0.5 inverter (2.1 and 2.6 mV), since their inputs
+* are only T_D/8 apart and its threshold set most of this stage's sigma; the
+* 4 x 4 um MIM takes back the inverter's added gate, so the node keeps its slope. The node still falls over a few of those
 * spacings, which the k sweep needs while ye and yo slew over about 300 ps.
 * Their restore pairs are 4 um wide, as in the first stage, so that the nodes
 * reach the rail within the shortest low time.
-xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd vss blend cap_side=5 n_width=5 p_width=7
+xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd vss blend cap_side=4 n_width=7 p_width=10
 + leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
-xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd vss blend cap_side=5 n_width=5 p_width=7
+xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd vss blend cap_side=4 n_width=7 p_width=10
 + leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
 cyb yb vss 3f ; wire estimate, balance output left open
 

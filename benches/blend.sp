@@ -1,6 +1,5 @@
 Phase blender k sweep on the delay line pair's edges
-.include analog/ddlp.sp
-.include analog/blend.sp
+.include analog/dcdl.sp
 .include benches/codes.inc
 
 * SUPPLY AND INPUT
@@ -38,30 +37,15 @@ xtf5 kf tf5 vdd 0 therm_bit index=5
 xtf6 kf tf6 vdd 0 therm_bit index=6
 xtf7 kf tf7 vdd 0 therm_bit index=7
 
-* DELAY LINE PAIR AND BOTH STAGES
-* As in the delay line, with the coarse drivers and the balance blenders.
-xpair in sd ld vdd 0 ddlp
-xdrive_short sd sdb vdd 0 blend_driver
-xdrive_long ld ldb vdd 0 blend_driver
-xeven sdb ldb te0 te1 te2 te3 te4 te5 te6 te7 ye vdd 0 blend cap_side=8 n_width=10 p_width=18
-+ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
-xodd sdb ldb to0 to1 to2 to3 to4 to5 to6 to7 yo vdd 0 blend cap_side=8 n_width=10 p_width=18
-+ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
-xeven_balance ldb sdb te0 te1 te2 te3 te4 te5 te6 te7 yeb vdd 0 blend cap_side=4 n_width=2 p_width=4
-+ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
-xodd_balance ldb sdb to0 to1 to2 to3 to4 to5 to6 to7 yob vdd 0 blend cap_side=4 n_width=2 p_width=4
-+ leg_width=0.6 leg_length=0.7 enable_width=1.2 restore_width=4
-xfine ye yo tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yf vdd 0 blend cap_side=5 n_width=5 p_width=7
-+ leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
-xbalance yo ye tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 yb vdd 0 blend cap_side=5 n_width=5 p_width=7
-+ leg_width=0.84 leg_length=1 enable_width=1.68 restore_width=4
-
-* LOAD
-xload yf 0 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_2
-cload yf 0 10f ; wire estimate to the detector
+* DELAY LINE
+* The product's delay line itself, its stages probed inside it, so the bench
+* sees the same sizes, wire estimates and output buffer as every other bench.
+xline in te0 te1 te2 te3 te4 te5 te6 te7 to0 to1 to2 to3 to4 to5 to6 to7
++ tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 out vdd 0 dcdl
+cout out 0 20f ; detector gate and wire estimate, as in the output buffer's sizing
 
 .control
-save in sd ld ye yo yf vdd xeven.sum
+save in xline.sd xline.ld xline.ye xline.yo xline.yf vdd xline.xeven.sum
 let rise_coarse = vector(9)
 let rise_fine = vector(9)
 let edges = vector(6)
@@ -79,25 +63,25 @@ while k < 9
   let half = supply / 2
   let low = supply / 10
   let high = supply - low
-  meas tran rise_delay trig v(in) val=half rise=1 targ v(ye) val=half rise=1
+  meas tran rise_delay trig v(in) val=half rise=1 targ v(xline.ye) val=half rise=1
   let rise_coarse[k] = rise_delay
-  meas tran short_time when v(sd)=half rise=1
-  meas tran long_time when v(ld)=half rise=1
+  meas tran short_time when v(xline.sd)=half rise=1
+  meas tran long_time when v(xline.ld)=half rise=1
   let short_ps = short_time * 1e12
   let long_ps = long_time * 1e12
   echo "coarse $&k sd $&short_ps ld $&long_ps"
   if k = 4
-    meas tran pair_delay trig v(sd) val=half rise=1 targ v(ld) val=half rise=1
-    meas tran sd_rise trig v(sd) val=low rise=1 targ v(sd) val=high rise=1
-    meas tran sum_fall trig v(xeven.sum) val=high fall=1 targ v(xeven.sum) val=low fall=1
-    meas tran ye_rise trig v(ye) val=low rise=1 targ v(ye) val=high rise=1
+    meas tran pair_delay trig v(xline.sd) val=half rise=1 targ v(xline.ld) val=half rise=1
+    meas tran sd_rise trig v(xline.sd) val=low rise=1 targ v(xline.sd) val=high rise=1
+    meas tran sum_fall trig v(xline.xeven.sum) val=high fall=1 targ v(xline.xeven.sum) val=low fall=1
+    meas tran ye_rise trig v(xline.ye) val=low rise=1 targ v(xline.ye) val=high rise=1
     let edges[0] = pair_delay
     let edges[1] = sd_rise
     let edges[2] = sum_fall
     let edges[3] = ye_rise
-    meas tran ld_rise trig v(ld) val=low rise=1 targ v(ld) val=high rise=1
+    meas tran ld_rise trig v(xline.ld) val=low rise=1 targ v(xline.ld) val=high rise=1
     let edges[4] = ld_rise
-    meas tran sum_rise trig v(xeven.sum) val=low rise=1 targ v(xeven.sum) val=high rise=1
+    meas tran sum_rise trig v(xline.xeven.sum) val=low rise=1 targ v(xline.xeven.sum) val=high rise=1
     let edges[5] = sum_rise
   end
   let k = k + 1
@@ -113,10 +97,10 @@ while k < 9
   tran 10p 10n
   meas tran supply find v(vdd) at=0.4n
   let half = supply / 2
-  meas tran rise_delay trig v(in) val=half rise=1 targ v(yf) val=half rise=1
+  meas tran rise_delay trig v(in) val=half rise=1 targ v(xline.yf) val=half rise=1
   let rise_fine[k] = rise_delay
-  meas tran even_time when v(ye)=half rise=1
-  meas tran odd_time when v(yo)=half rise=1
+  meas tran even_time when v(xline.ye)=half rise=1
+  meas tran odd_time when v(xline.yo)=half rise=1
   let spacing_ps = (odd_time - even_time) * 1e12
   let even_ps = even_time * 1e12
   echo "fine $&k even $&even_ps spacing $&spacing_ps"
