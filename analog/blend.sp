@@ -1,5 +1,5 @@
-.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss cap_side=10 n_width=4 p_width=14
-+ leg_width=0 leg_length=0 enable_width=0 restore_width=2
+.subckt blend a b t0 t1 t2 t3 t4 t5 t6 t7 y vdd vss cap_side=0 n_width=0 p_width=0
++ leg_width=0 leg_length=0 enable_width=0 restore_width=0
 
 * ENABLE INVERTERS
 xe0 t0 tb0 vdd vss blend_enable
@@ -12,9 +12,9 @@ xe6 t6 tb6 vdd vss blend_enable
 xe7 t7 tb7 vdd vss blend_enable
 
 * LEGS ON A
-* Each stage passes its own leg sizes. ngspice drops an unknown instance
-* parameter without a word, so the names must match blend_leg's own, whose
-* zero defaults make a misspelt one fail.
+* Each stage passes every size. ngspice drops an unknown instance parameter
+* without a word, so the names must match, and the zero defaults here and in
+* blend_leg make a misspelt one fail.
 xla0 a tb0 sum vss blend_leg leg_width={leg_width} leg_length={leg_length} enable_width={enable_width}
 xla1 a tb1 sum vss blend_leg leg_width={leg_width} leg_length={leg_length} enable_width={enable_width}
 xla2 a tb2 sum vss blend_leg leg_width={leg_width} leg_length={leg_length} enable_width={enable_width}
@@ -57,7 +57,6 @@ csw sum vss 8f ; wire estimate, sixteen leg drains
 * OUTPUT INVERTER
 * The threshold sets the delay at a slow slope, so both devices are sized for
 * threshold sigma (kit Vth0 mismatch with its geometry factor, Pelgrom estimate).
-* Defaults n 4/0.5 and p 14/0.5, about 2 mV.
 xmn y sum vss vss sky130_fd_pr__nfet_01v8 w={n_width} l=0.5 ad={0.29*n_width} as={0.29*n_width} pd={2*n_width+0.58} ps={2*n_width+0.58}
 xmp y sum vdd vdd sky130_fd_pr__pfet_01v8 w={p_width} l=0.5 ad={0.29*p_width} as={0.29*p_width} pd={2*p_width+0.58} ps={2*p_width+0.58}
 .ends blend

@@ -2,6 +2,7 @@ Delay line pair: T_D across 1.62 to 1.98 V
 
 .include analog/ddlp.sp
 .include analog/blend_driver.sp
+.include benches/pair_load.inc
 
 * At the default reltol the edge times move by about 2% of T_D.
 .options reltol=1e-4
@@ -22,12 +23,7 @@ xdrv drive 0 0 drv drv in sky130_fd_sc_hd__buf_4
 xdut in sd ld sup 0 ddlp
 
 * LOAD: THE COARSE DRIVERS
-xshort sd sdb load 0 blend_driver
-xlong ld ldb load 0 blend_driver
-csdb sdb 0 0.15p ; legs of four blenders and wire
-cldb ldb 0 0.15p ; legs of four blenders and wire
-csd sd 0 10f ; wire estimate
-cld ld 0 10f ; wire estimate
+xload sd ld load 0 pair_load
 
 .control
 save in sd ld vsup#branch

@@ -2,6 +2,7 @@ Delay line pair: power-up with the input held low
 
 .include analog/ddlp.sp
 .include analog/blend_driver.sp
+.include benches/pair_load.inc
 
 * SUPPLIES
 * The pair and its load sit on the gated rail, which ramps from 0 V in 1 ns.
@@ -18,12 +19,7 @@ xdrv drive 0 0 drv drv in sky130_fd_sc_hd__buf_4
 xdut in sd ld rail 0 ddlp
 
 * LOAD: THE COARSE DRIVERS
-xshort sd sdb rail 0 blend_driver
-xlong ld ldb rail 0 blend_driver
-csdb sdb 0 0.15p ; legs of four blenders and wire
-cldb ldb 0 0.15p ; legs of four blenders and wire
-csd sd 0 10f ; wire estimate
-cld ld 0 10f ; wire estimate
+xload sd ld rail 0 pair_load
 
 .control
 save sd ld

@@ -208,8 +208,8 @@ findings are open unless a row says otherwise.
    * - RV3-3
      - The gain figure mixes in IS1's phase error at the end code (up to 3 to 4%), and T_D's 1% sigma alone gives 1.4% between a path and the copy.
      - medium
-     - None yet. The macro bench runs without mismatch, so the row judges the nominal gain only.
-     - gain row (README).
+     - None in the circuit. The two parts are judged apart. IS1's phase error at the end codes is held by blend_phase (at most 0.1 step at every corner and supply), and a path's T_D against the copy's is held by path_td_sigma. The gain row runs without mismatch and judges the nominal gain.
+     - gain row, 3.6% at ss_cold, pending with three recorded attempts. path_td_sigma, 1.44% against 1%, pending with five. blend_phase met (README).
    * - RV3-4
      - The detector keeps its decision across pd, so a stale decision can be read after release.
      - medium
@@ -223,8 +223,8 @@ findings are open unless a row says otherwise.
    * - RV3-6
      - The droop ramp (130 to 450 ns) ends before the flip at +150 ps at tt and ff_cold, so those decisions are made at a steady 1.62 V.
      - low
-     - None yet. The in-flight case rests on droop_step.
-     - droop row (README).
+     - None. The search raises one code a cycle, so its result is set by the decisions around the flip. At this ramp (0.18 V in 320 ns) the supply moves by under 1 mV during one flight, so each decision sees a steady supply at its moment's value. At ss_hot the flip at +150 ps falls inside the ramp, and at tt and ff_cold after it, so the row judges both a flip during the fall and one at 1.62 V after a search that began at 1.80 V. A fall within one flight is the droop_step row's case.
+     - droop row, met at tt and ss_hot (README). droop_step pending with three recorded attempts.
    * - RV3-7
      - The 8 ns shortest low time of the history bench has no timing rule behind it.
      - low

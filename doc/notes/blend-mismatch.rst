@@ -6,8 +6,8 @@ Design
 Every blender keeps the first circuit's topology: sixteen tri-state legs into
 one summing node, a MIM on vdd, the restore pair and one output inverter. The
 sizes that differ between the stages are parameters of ``blend``, so it stays
-one leaf cell. The defaults are the first stage's. The fine and balance
-blenders pass their own.
+one leaf cell. Every instance passes all of them. The table gives the sizes of
+this first redesign, and the sections at the end give the later ones.
 
 =================  ============  =============  ==================
 device             first cut     IS1 (default)  IS2 and balance
@@ -118,3 +118,34 @@ of ``blend`` and ``blend_leg``, with the first stage's as defaults. In the CI
 run of 2026-12-23 on the extracted pair the path bench read IS1 17.5 ps, IS2
 5.3 ps and the output buffer 0.96 ps (offset breakdown note), and the blend
 bench's first-stage error was 0.122 step at ff_cold and 1.62 V.
+
+Later: second-stage inverter
+----------------------------
+The CI run of commit 03198b9 missed path_is2_sigma_full at 2.07 ps against
+2.0, where the CI run of commit 0d3190b had read 1.87 ps. The symmetric
+restore pairs came between the two, and no run isolated which of their
+devices moved the figure. IS2 at code 0 read 1.92 ps in the same run.
+
+The output inverter's threshold was the largest estimated part. It went from
+n 5/0.5 and p 7/0.5 to n 7/0.5 and p 10/0.5 (2.1 and 2.6 mV), and the MIM went
+from 5 x 5 um to 4 x 4 um, which takes back about as much capacitance as the
+inverter's gate adds. Runs on the extracted pair, 2026-12-23:
+
+=====================================  ==========  ==========
+figure                                 before      after
+=====================================  ==========  ==========
+IS2 sigma, code 0 (30 samples, tt)     1.92 ps     1.65 ps
+IS2 sigma, code 63 (30 samples, tt)    2.07 ps     1.82 ps
+IS2 delay, code 0 (tt)                 583 ps      552 ps
+T_I (tt)                               3.30 ns     3.27 ns
+blend_phase_fine (tt, 1.62 V)          not run     0.057 step
+dnl (ff_cold)                          0.56 LSB    0.50 LSB
+gain (ss_cold, +150 ps)                3.60 %      3.45 %
+power (tt)                             1.470 mW    1.474 mW
+=====================================  ==========  ==========
+
+The "before" figures are from the CI run of commit 88255b9's circuit, and the
+"after" ones from ``signoff sim signoff/bigpico.toml BENCH --corner CORNER``
+(``--samples 30`` for the path bench). The blend bench now instantiates the
+delay line itself, so its fine stage drives the output buffer as in the
+product. Its old figure is not comparable and was not rerun.
