@@ -179,5 +179,9 @@ let skew_zero_lsb = $worst_0
 let skew_full_lsb = $worst_63
 let skew_lsb = $worst
 let skew_spread_lsb = $spread_worst
-print skew_zero_lsb skew_full_lsb skew_lsb skew_spread_lsb
+* A step that is not positive means a garbled reference, so nothing is printed
+* and the row fails.
+if $tr_a > 0 and $tr_b > 0
+  print skew_zero_lsb skew_full_lsb skew_lsb skew_spread_lsb
+end
 .endc

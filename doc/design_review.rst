@@ -218,8 +218,8 @@ findings are open unless a row says otherwise.
    * - RV3-5
      - The enable latch can race an input edge that comes within a few hundred ps of pd falling.
      - low
-     - None: the first pair must leave at least 6 ns after pd falls (pin table), and the controller discards its first cycle.
-     - wake bench places its pair 6 ns after release. Not otherwise covered.
+     - None. The enable itself resolves cleanly: at ss_hot an edge up to 71 ps after pd is held out, one at 121 ps lifts the enable to 0.48 V without reaching the line, and from 170 ps the edge enters (note on input edges at release). An edge that enters runs through its line alone and shifts that line's next edge.
+     - wake bench, sig_a rising about 100 and 300 ps after pd and the pair 8 ns after its fall (wake_input_race, 0 wrong): 0 at tt, 1 of 4 at ss_hot (edge at 271 ps, sig_b leading by 20 ps), missed and pending. signoff sim at tt and ss_hot, 2026-12-23; other corners not run.
    * - RV3-6
      - The droop ramp (130 to 450 ns) ends before the flip at +150 ps at tt and ff_cold, so those decisions are made at a steady 1.62 V.
      - low
@@ -233,8 +233,8 @@ findings are open unless a row says otherwise.
    * - RV3-8
      - The droop during a pair while only the soft-start stage is on could reach about 2%.
      - low
-     - None yet.
-     - hdr bench judges droop on its stand-in load after the rail is up. Not covered for a pair during the main stage's turn-on.
+     - None needed at the corners run. At ss_hot the first allowed pair (5.98 ns after pd) does cross the lines while the main stage turns on (its gate at 50% at 3.82 ns and at 10% at 9.51 ns), but the rail dips 0.80% during it, inside the 1% budget. At tt the gate is at 10% before the pair leaves.
+     - wake bench, first pair's skew at the detector against a pair 20 ns later (wake_first_pair, at most 0.75 ps): 0.004 ps at tt, 0.006 ps at ss_hot, met. signoff sim at tt and ss_hot, 2026-12-23; ss_cold, where the rail comes up last, not run.
 
 Findings on the coarse drivers
 ------------------------------
@@ -285,8 +285,8 @@ the coarse drivers records. Runs are at tt on the extracted pair on
    * - RV4-6
      - Each driver edge draws about 0.45 pC from the gated rail inside the other path's T_D window, which can move T_D by about 0.6% with skew and code.
      - medium
-     - None. With the smaller legs the charge per edge is about a third lower than estimated.
-     - Not covered: no bench sweeps the skew across one T_D on the gated rail. The offset row (zero skew) and the function rows (+150 and -150 ps) see it at their own skews.
+     - None. The circuit is unchanged.
+     - skew bench, skew from -T_D to +T_D in T_D/8 at codes 0 and 63, against each path's delay with the other idle (rail_sharing, at most 0.25 LSB): 2.61 LSB at tt and 2.11 LSB at ss_hot, missed and pending. The other path's edge lengthens a path's delay by 1.4 to 2.6 LSB at every skew, equally for both paths at zero skew; the part that moves with skew is up to 0.66 LSB at tt (0.25 at ss_hot) (note on rail sharing). signoff sim, 2026-12-23; other corners not run.
    * - RV4-7
      - The mismatch and linearity evidence was for a 4 x 4 um node and one dcdl at tt.
      - low

@@ -103,3 +103,24 @@ were run at tt at the default and at reltol 1e-4: the dnl figure moved by
 tightened. The figures and run times are in the note on bench tolerance. In
 the CI run of commit 95efb63 the calibration copy read 6.05 ps at tt, and trsup 6.02 ps at
 1.80 V (0.5% apart).
+
+Benches added after that run
+----------------------------
+
+The skew bench and the wake bench's new cases were timed with ``signoff sim``
+on a machine shared with other runs (2026-12-23). There the macro took about
+1.4 s of processor time per ns of transient, against about 0.8 s for the dnl
+bench in the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt (min)
+     - ss_hot (min)
+   * - skew
+     - 21.6
+     - 17.7
+   * - wake, with the race and header cases
+     - 11.8
+     - 10.6
