@@ -118,9 +118,12 @@ bench in the CI run above.
    * - bench
      - tt (min)
      - ss_hot (min)
+     - ss_cold (min)
    * - skew
      - 21.6
      - 17.7
+     - not run
    * - wake, with the race and header cases
      - 11.8
      - 10.6
+     - 11.4

@@ -28,9 +28,9 @@ Two wake bench additions cover the time just after release:
 
 Results
 -------
-``taskset -c 6 signoff sim signoff/bigpico.toml wake --corner tt`` and
-``--corner ss_hot``, 2026-12-23, drawn pair extracted in both paths, other
-blocks from their schematics. Times count from pd's fall at the macro's pin.
+``taskset -c 6 signoff sim signoff/bigpico.toml wake --corner tt``,
+``--corner ss_hot`` and ``--corner ss_cold``, 2026-12-23, drawn pair
+extracted in both paths, other blocks from their schematics. Times count from pd's fall at the macro's pin.
 
 .. list-table::
    :header-rows: 1
@@ -38,39 +38,50 @@ blocks from their schematics. Times count from pd's fall at the macro's pin.
    * - figure
      - tt
      - ss_hot
+     - ss_cold
    * - wake_ns (row wake, at most 20)
      - 10.07
      - 12.35
+     - 11.71
    * - early_errors (row wake_held_input)
+     - 0
      - 0
      - 0
    * - early sig_a edge, held out of its line
      - 77 ps
      - 71 ps
+     - 38 ps
    * - early sig_a edge, entered its line
      - 278 ps
      - 271 ps
+     - 238 ps
    * - race_errors (row wake_input_race)
      - 0
+     - 1
      - 1
    * - main stage gate at 50% (main_half_ns)
      - 2.32 ns
      - 3.82 ns
+     - 2.35 ns
    * - main stage gate at 10% (main_on_ns)
      - 5.94 ns
      - 9.51 ns
+     - 5.51 ns
    * - first pair leaves (launch_ns)
      - 5.98 ns
      - 5.98 ns
+     - 5.95 ns
    * - rail dip during the first pair (pair_droop_pct)
      - 0.72%
      - 0.80%
+     - 0.76%
    * - pair_error_ps (row wake_first_pair)
      - 0.004
      - 0.006
+     - 0.063
 
-The bench took 11.8 minutes at tt and 10.6 at ss_hot on a shared machine,
-against 3.3 minutes at tt in the CI run before these cases.
+The bench took 11.8 minutes at tt, 10.6 at ss_hot and 11.4 at ss_cold on a
+shared machine, against 3.3 minutes at tt in the CI run before these cases.
 
 Early input edge
 ----------------
@@ -80,12 +91,13 @@ out. At 121 ps the enable rises to 0.48 V and falls back, with the line input
 at 1.4 mV. From 170 ps on the enable is set and the edge enters line a while
 the rail is still coming up.
 
-The wrong decision at ss_hot is that last case, at +20 ps (sig_b leading by
-20 ps). Line a, which carried the early edge and its fall on its own, delivered
-the pair's edge 5 ps ahead of line b instead of 20 ps behind it, so the
-detector named path a. This is the shift that the held-input note found for a
-line that carried a falling edge alone 8 ns before the pair. The same edge at
-tt, and the 71 ps edge at ss_hot, were decided correctly.
+The wrong decisions at ss_hot and ss_cold are that last case, at +20 ps
+(sig_b leading by 20 ps). Line a, which carried the early edge and its fall
+on its own, delivered the pair's edge 5 ps ahead of line b at ss_hot and 0.3
+ps behind it at ss_cold, instead of 20 ps behind, so the detector named path
+a. This is the shift that the held-input note found for a line that carried a
+falling edge alone 8 ns before the pair. The same edge at tt, and the edges
+that were held out, were decided correctly.
 
 Nothing in the circuit was changed. An edge on one input within the first
 6 ns is outside the first-pair rule of the pin table only if a single edge
@@ -95,15 +107,14 @@ does not read that pair, but the wake row counts from release.
 
 First pair during the main stage's turn-on
 ------------------------------------------
-At tt the main stage's gate is at 10% of vdd 40 ps before the first allowed
-pair leaves. At ss_hot it gets there 3.5 ns after the pair leaves, so the pair
+At tt and ss_cold the main stage's gate is at 10% of vdd before the first
+allowed pair leaves (40 ps and 0.44 ns before). At ss_hot it gets there 3.5 ns
+after the pair leaves, so the pair
 crosses the lines while the main stage is still turning on (its gate is past
-50% already at 3.82 ns). The rail was at 99.9% of vdd at launch in both runs.
-The dip while that pair is in the lines was 0.80%, inside the plan's 1% droop
+50% already at 3.82 ns). The rail was at 99.9% of vdd at launch in all three runs.
+The dip while that pair is in the lines was 0.80% at ss_hot, inside the plan's 1% droop
 budget and well under the 2% that the review estimated for the soft-start
 stage alone, and the pair's skew at the detector moved by 0.006 ps against
-the pair 20 ns later.
+the pair 20 ns later (0.063 ps at ss_cold, the largest of the three).
 
-Not run: ss_cold, ff_cold and ff_hot for either addition. ss_cold is where
-the rail comes up last (rail_wake, hdr bench), so the main stage's timing
-there is not known from this work.
+Not run: ff_cold and ff_hot for either addition.
