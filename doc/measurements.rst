@@ -119,11 +119,14 @@ bench in the CI run above.
      - tt (min)
      - ss_hot (min)
      - ss_cold (min)
+     - ff_cold (min)
    * - skew
      - 21.6
      - 17.7
      - not run
+     - 23.4
    * - wake, with the race and header cases
      - 11.8
      - 10.6
      - 11.4
+     - not run

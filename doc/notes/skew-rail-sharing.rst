@@ -45,8 +45,8 @@ Each sweep point is also echoed with both paths' changes.
 
 Results
 -------
-``taskset -c 5 signoff sim signoff/bigpico.toml skew --corner tt`` and
-``--corner ss_hot``, 2026-12-23, drawn pair extracted in both paths, other
+``taskset -c 5 signoff sim signoff/bigpico.toml skew --corner tt``,
+``--corner ss_hot`` and ``--corner ff_cold``, 2026-12-23, drawn pair extracted in both paths, other
 blocks from their schematics. The tt run predates the skew_spread_lsb print,
 so its spread is read from the echoed points.
 
@@ -80,13 +80,22 @@ so its spread is read from the echoed points.
      - 0.25
      - 0.16 LSB (code 63, -545 ps)
      - 17.7 min
+   * - ff_cold
+     - 4.57 ps
+     - 293 ps
+     - 3.07
+     - 1.94
+     - 3.07
+     - 1.07
+     - 0.70 LSB (code 63, +110 ps)
+     - 23.4 min
 
-The row is missed by about ten times. Most of the change is common to every
+The row is missed by about ten times at every corner run. Most of the change is common to every
 skew:
 
 - With the other path running, a path's delay is 1.5 to 2.6 LSB (9 to 15 ps)
-  longer than with it idle at tt, and 1.4 to 2.1 LSB (12 to 18 ps) at ss_hot,
-  at every skew from -T_D to +T_D and at both codes. The wake bench reads a dip of 0.72% on vddv while one pair crosses the
+  longer than with it idle at tt, 1.4 to 2.1 LSB (12 to 18 ps) at ss_hot and
+  0.9 to 3.1 LSB (4 to 14 ps) at ff_cold, at every skew from -T_D to +T_D and at both codes. The wake bench reads a dip of 0.72% on vddv while one pair crosses the
   lines at tt. The other path's edge loads the rail for its whole flight, not
   only inside its T_D window.
 - To rule out a difference between transients we timed path a in the
@@ -96,9 +105,9 @@ skew:
 - At zero skew both paths move by the same amount (2.19 and 2.17 LSB at code
   0, 1.86 and 1.84 LSB at code 63 at tt), so the detector sees no offset from
   it there.
-- The part that moves with skew is up to 0.66 LSB over one sweep at tt (0.25
-  at ss_hot), and the two paths at one skew differ by up to 0.44 LSB at tt
-  (0.16 at ss_hot). That part does reach the
+- The part that moves with skew is up to 0.66 LSB over one sweep at tt, 0.25
+  at ss_hot and 1.07 at ff_cold, and the two paths at one skew differ by up to
+  0.44, 0.16 and 0.70 LSB. It is largest at ff_cold, where T_R is smallest. That part does reach the
   detector wherever the edges are not simultaneous.
 - The sweep is mirror-symmetric: path a at skew s and path b at -s agree
   within 0.02 LSB. Neighbouring points differ by up to 0.5 LSB with no smooth
@@ -113,9 +122,10 @@ these figures.
 Cost and what was not run
 -------------------------
 The four transients add up to about 840 ns of macro time, 44 cycles, and took
-21.6 minutes of one core at tt and 17.7 at ss_hot on a shared machine, far
+21.6 minutes of one core at tt, 17.7 at ss_hot and 23.4 at ff_cold on a
+shared machine, far
 over the 3 minutes per corner that we aimed at. At the CI machine's speed
 (measurements note) that is about 11 minutes a corner, near 55 minutes of
 processor time over the five corners. A larger time step halves the time but moves the
 delays by more than the row's limit (above). The bench was not run at
-ss_cold, ff_cold or ff_hot, nor with mismatch, nor with a 10 ps time step.
+ss_cold or ff_hot, nor with mismatch, nor with a 10 ps time step.

@@ -72,12 +72,12 @@ The project's own rows from the same run:
 | path sigmas under mismatch (input gate, sd, IS1 at code 0, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 2, 2, 1.5 ps | 0.49, 2.82, 2.60, 1.87, 1.87, 0.75 ps | tt | met |
 | path sigmas under mismatch (ld, T_D, IS1 at code 63) | 4 ps, 1%, 3.5 ps | 4.97 ps, 1.44%, 4.33 ps | tt | missed, pending |
 | path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.31 ns at tt, 5.21 ns | ss_hot | missed, pending |
-| rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle (*) | at most 0.25 LSB | 2.61 LSB at tt, 2.11 LSB at ss_hot | tt | missed, pending |
+| rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle (*) | at most 0.25 LSB | 2.61 LSB at tt, 2.11 LSB at ss_hot, 3.07 LSB at ff_cold | ff_cold | missed, pending |
 | wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it (*) | 0 | 0 at tt, 1 at ss_hot and ss_cold | ss_hot, ss_cold | missed, pending |
 | wake_first_pair: first pair's skew error while the header's main stage turns on (*) | at most 0.75 ps | 0.004 ps at tt, 0.006 ps at ss_hot, 0.063 ps at ss_cold | ss_cold | met where run |
 
-(*) Added after the CI run. Figures from `signoff sim` (2026-12-23, extracted pair) at tt and ss_hot, and at
-ss_cold for the wake rows; notes on rail sharing and on input edges at release. The other corners have not
+(*) Added after the CI run. Figures from `signoff sim` (2026-12-23, extracted pair) at tt and ss_hot, at
+ff_cold for rail_sharing and at ss_cold for the wake rows; notes on rail sharing and on input edges at release. The other corners have not
 been run.
 
 The drawn pair alone (`signoff run signoff/ddlp.toml`, 2026-12-23) ends SIGNOFF PASS: DRC clean in KLayout and
