@@ -46,8 +46,8 @@ Each sweep point is also echoed with both paths' changes.
 Results
 -------
 ``taskset -c 5 signoff sim signoff/bigpico.toml skew --corner tt``,
-``--corner ss_hot`` and ``--corner ff_cold``, 2026-12-23, drawn pair extracted in both paths, other
-blocks from their schematics. The tt run predates the skew_spread_lsb print,
+``--corner ss_hot`` and ``--corner ff_cold``, 2026-12-23, drawn pair
+extracted in both paths, other blocks from their schematics. The tt run predates the skew_spread_lsb print,
 so its spread is read from the echoed points.
 
 .. list-table::
