@@ -126,6 +126,7 @@ The four transients add up to about 840 ns of macro time, 44 cycles, and took
 shared machine, far
 over the 3 minutes per corner that we aimed at. At the CI machine's speed
 (measurements note) that is about 11 minutes a corner, near 55 minutes of
-processor time over the five corners. A larger time step halves the time but moves the
+processor time over the five corners, so the row is judged at tt, ss_hot and
+ff_cold only, where T_D is typical, largest and smallest. A larger time step halves the time but moves the
 delays by more than the row's limit (above). The bench was not run at
 ss_cold or ff_hot, nor with mismatch, nor with a 10 ps time step.
