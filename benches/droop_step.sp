@@ -17,7 +17,9 @@ xdrive sig soc 0 edge_drive at=0.5n
 xgate sig soc in soc 0 ingate
 
 * LINES AT CODES 0 AND 63
-xlines in out_zero out_full local 0 lines_zero_full
+vzero code_zero 0 0
+vfull code_full 0 63
+xlines in code_zero code_full out_zero out_full local 0 lines_zero_full
 
 .control
 save in out_zero out_full xlines.xzero.sd xlines.xzero.ld

@@ -1,11 +1,9 @@
-Bigpico zero-skew offset, bisection with one edge pair a step, codes 0 and 0
+Bigpico zero-skew offset, bisection over successive edge pairs of one transient, codes 0 and 0
 
 .include analog/dcdl.sp
 .include analog/bigpico.sp
 .include benches/codes.inc
-.include benches/drive.inc
 .include benches/macro_codes.inc
-.param skew=0
 .csparam half={vdd/2}
 
 * SUPPLIES
@@ -13,12 +11,24 @@ vmacro vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * STIMULUS
+* Pairs every 20 ns as in operation: sig_a rises at 1 ns + skew/2 and sig_b at
+* 1 ns - skew/2 into each period, and both fall at 11 ns. vskew holds the
+* skew in volts, 1 V to 1 ns, and is altered between pairs. The edges are
+* smooth tanh sources because a PWL or pulse source keeps the breakpoints of
+* its old timing when altered during a run.
+vskew skew 0 0
+.func rising(start) {0.5 * (1 + tanh((time - 20n * floor(time / 20n) - start) / 15p))}
+.func falling(start) {0.5 * (1 - tanh((time - 20n * floor(time / 20n) - start) / 15p))}
+bsource_a raw_a 0 v = v(vdd_logic) * rising(1n + v(skew) * 0.5n) * falling(11n)
+bsource_b raw_b 0 v = v(vdd_logic) * rising(1n - v(skew) * 0.5n) * falling(11n)
+rsource_a raw_a soft_a 200
+rsource_b raw_b soft_b 200
+xbuffer_a soft_a 0 0 vdd_logic vdd_logic sig_a sky130_fd_sc_hd__buf_4
+xbuffer_b soft_b 0 0 vdd_logic vdd_logic sig_b sky130_fd_sc_hd__buf_4
 vcode code 0 0
 vpower_down pd_raw 0 0
 rpower_down pd_raw pd_soft 200
 xpower_down pd_soft 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2
-xdrive_a sig_a vdd_logic 0 edge_drive at={1n + skew/2}
-xdrive_b sig_b vdd_logic 0 edge_drive at={1n - skew/2}
 
 * MACRO
 xdut sig_a sig_b pd code code a_first b_first vdd vdd_logic 0 macro_at_codes
@@ -32,14 +42,22 @@ save a_first b_first
 * set variables because each tran opens a new plot and drops let vectors.
 set low = -150e-12
 set high = 150e-12
+
+* WARM-UP PAIR
+* The first pair after the operating point comes out late and is not read.
+* It runs at the first step's skew, and each step then reads the next pair.
+alter vskew dc = 0
+stop when time > 28.5n
+tran 20p 189n
+
+* BISECTION
+* The transient stops 7.5 ns after each launch, when the latch holds that
+* pair's decision, and the next pair gets the new skew.
 set step = 0
 while $step < 9
   let middle = ($low + $high) / 2
-  alterparam skew = $&middle
-  reset
-  tran 20p 9n
-  meas tran level_a find v(a_first) at=8.5n
-  meas tran level_b find v(b_first) at=8.5n
+  let level_a = v(a_first)[length(v(a_first)) - 1]
+  let level_b = v(b_first)[length(v(b_first)) - 1]
   if level_a > half and level_b < half
     set low = $&middle
   else
@@ -53,6 +71,15 @@ while $step < 9
   end
   let next = $step + 1
   set step = $&next
+  let middle = ($low + $high) / 2
+  let skew_volts = middle * 1e9
+  alter vskew dc = $&skew_volts
+  let read_time = 28.5e-9 + 20e-9 * next
+  delete all
+  if $step < 9
+    stop when time > $&read_time
+  end
+  resume
 end
 let offset_ps = 1e12 * ($low + $high) / 2
 print offset_ps
