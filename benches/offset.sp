@@ -38,8 +38,7 @@ cload_b b_first 0 2f   $ controller input
 .control
 save a_first b_first
 * The flip lies between low and high. A decision for a at some skew means
-* path a is still ahead there, so the flip is at a later skew. The bounds are
-* set variables because each tran opens a new plot and drops let vectors.
+* path a is still ahead there, so the flip is at a later skew.
 set low = -150e-12
 set high = 150e-12
 

@@ -46,7 +46,7 @@ is from the model, which is not built yet. Open rows stand in `signoff/pending`.
 | tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.11% | ss_hot | 0.89 | met |
 | tr_supply_stretch | at most 3% | 5.67% | 5.11% | ss_hot | | stretch, missed |
 | dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.56 LSB (0.81 LSB before the symmetric restore) | ff_cold | 0.14 | met |
-| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 24.5 ps | tt | 15.5 ps | met |
+| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 24.5 ps (17.3 ps over 27 samples with the offset bench reading later pairs, `signoff sim` at tt, note on the first edge) | tt | 15.5 ps | met |
 | wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.4 ns | ss_hot | 7.6 ns | met |
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.47 mW | tt | 0.13 mW | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA | ff_hot | 2.84 uA | met |
@@ -66,6 +66,7 @@ The project's own rows from the same run:
 | droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.69 LSB | tt | met |
 | droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.7% | ss_cold | missed, pending |
 | history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 LSB (ss_hot), 0.27 LSB (tt) | ss_hot | missed, pending |
+| step_history: first edge after a code step made 9 ns ahead, against the next edge at that code | at most 0.25 LSB | 0.007 LSB (ss_hot), 0.005 LSB (tt), from `signoff sim` runs; not run at the other corners | ss_hot | met where run |
 | header_inrush: peak current at release | at most 30 mA | 22.0 mA | ff_cold | met |
 | wake_held_input: wrong decisions with an input held at release | 0 | 0 | | met |
 | blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.033 and 0.067 step | ff_cold | met |
