@@ -85,7 +85,7 @@ of 22.7 ps to the specification's 40 ps. Its sigma came out lower than
 the old bench's on the same circuit (5.11 against 7.11 ps), but with 10
 and 27 samples and different draws we do not read a cause into that. The
 whole 30-sample run, which signoff judges, has not been made with the new
-bench. Samples ran two at a time on two cores at about 3 min a sample.
+bench. Samples ran two at a time on two cores, about 6 min each.
 
 Code steps
 ~~~~~~~~~~
