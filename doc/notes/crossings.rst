@@ -61,10 +61,77 @@ Misses
 Later: coarse drivers
 ---------------------
 The figures above were run before the coarse drivers went in. A run of the
-trsup and macro benches at the six crossings on commit 0d3190b (``signoff sim
-signoff/crossings.toml trsup macro``, 2026-12-23, at low priority beside a CI
-run) was stopped after 40 minutes to free the machine. Only the macro at ff,
-1.62 V and 125 C with low passives finished: 0.46 LSB of error at +150 and
--150 ps, against 3, with a gain error of 0.91%. Its trsup runs and the other
-crossings have no figure, and nothing was run at the crossings with the
-final restore. The crossing_tr_supply and crossings pending items stay open.
+trsup and macro benches at the six crossings on commit 0d3190b was stopped
+after 40 minutes to free the machine, and only its macro run at ff, 1.62 V and
+125 C with low passives finished (0.46 LSB at +150 and -150 ps, gain error
+0.91%).
+
+Final circuit
+-------------
+``make crossings`` on the circuit of commit 65e3c23 (the circuit that the
+final CI run judges; later commits changed benches, documents and the blender's unused default sizes only), 2026-12-23, on four
+cores, then at low priority beside the final CI run. The pair is the drawn,
+extracted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - T_R over 1.62 to 1.98 V
+     - T_R shift (limit 6%)
+     - DNL (limit 0.7 LSB)
+     - macro error at +150 and -150 ps (limit 3 LSB)
+     - gain error (printed)
+   * - ss, 1.98 V, -40 C, high passives
+     - 5.47 to 5.60 ps
+     - 2.32%
+     - 0.37 LSB
+     - 0.95 LSB
+     - 1.03%
+   * - ff, 1.62 V, 125 C, low passives
+     - 7.01 to 7.33 ps
+     - 4.51%
+     - 0.17 LSB
+     - 0.65 LSB
+     - 1.05%
+   * - sf, 1.80 V, 27 C
+     - 5.67 to 5.73 ps
+     - 1.22%
+     - 0.24 LSB
+     - 0.93 LSB at +150 ps; -150 ps no result
+     - 1.54%
+   * - fs, 1.80 V, 27 C
+     - 6.29 to 6.59 ps
+     - 4.66%
+     - 0.25 LSB
+     - no result
+     - no result
+   * - ss, low MIM and resistance, 1.62 V, 125 C
+     - 7.80 to 8.30 ps
+     - 6.25%, missed
+     - 0.15 LSB
+     - 1.00 LSB at +150 ps; -150 ps no result
+     - 0.22%
+   * - ff, high MIM and resistance, 1.98 V, -40 C
+     - 4.72 to 4.82 ps
+     - 2.20%
+     - 0.48 LSB
+     - no result
+     - no result
+
+The macro runs took 15 to 25 minutes each on four shared cores. Those at sf
+and -150 ps and at fs ended without a result while they ran at low priority
+beside the final CI run (their logs stop inside the transient), and the runs
+still going at ff with high passives and at ss with low passives (-150 ps)
+were ended to free the machine for that CI run. Every macro figure that was
+read meets the row, the worst being 1.00 LSB. The signoff verdict of this
+configuration was not reached.
+
+The T_R shift at ss with low passives is still missed, at 6.25% against 6%
+(6.51% before the coarse drivers). T_R falls steadily with supply there, from
+8.30 ps at 1.62 V to 7.80 ps at 1.98 V, so the long line gains on the short
+one as the supply rises. ss_hot with nominal passives reads 5.11% the same
+way. A retuned balance (the short cell's pull-up) would trade this crossing
+against the cold crossings, where T_R rises from 1.62 to 1.80 V, and needs a new
+layout and a run at every corner. It was not tried in this build, and the
+item stays pending with its figure.
