@@ -79,13 +79,20 @@ are compared.
      - -1.94 ps
      - 5.11 ps
      - 17.3 ps (sample sigma, computed by hand)
+   * - new bench, CI run of commit c5d7583 (fresh clone, empty HOME), its 30
+       offset runs read from their logs before the run finished
+     - 30
+     - -1.84 ps
+     - 5.00 ps
+     - 16.8 ps (sample sigma, computed from the logs)
 
 The new bench meets the offset row on the samples that ran, with a margin
-of 22.7 ps to the specification's 40 ps. Its sigma came out lower than
-the old bench's on the same circuit (5.11 against 7.11 ps), but with 10
-and 27 samples and different draws we do not read a cause into that. The
-whole 30-sample run, which signoff judges, has not been made with the new
-bench. Samples ran two at a time on two cores, about 6 min each.
+of 22.7 ps to the specification's 40 ps, and on all 30 samples of the CI
+run with 16.8 ps. That CI run was stopped before signoff judged the row.
+Its sigma came out lower than the old bench's on the same circuit (5.00
+against 7.11 ps), but with 10 samples of the old bench and different draws
+we do not read a cause into that. Samples ran two at a time on two cores,
+about 6 min each.
 
 Code steps
 ~~~~~~~~~~
