@@ -30,63 +30,60 @@ analog part down between samples.
 
 ## Results
 
-The figures below come from `signoff run signoff/bigpico.toml` in a CI run of a fresh clone on 2026-12-23
-(`.ci/run` with an empty HOME, 45 minutes for the sign-off on 8 cores, commit 0d3190b), with the drawn pair
-extracted (capacitance) in both paths of every bench and the other blocks simulated from their schematics.
-After that run the blenders' restore pairs were split into two symmetric halves (design note on the restore
-pair), which moved the dnl row. The dnl figures and the gain figures at tt, ss_cold and ss_hot come from the CI run of the final circuit
-(commit 88255b9), read from its run folders before it finished; the history figures from `signoff sim` runs of
-the final circuit at tt and ss_hot. The other rows
-were not rerun on the final circuit before its own CI run. The first circuit's column is the schematic CI run of 2026-12-22, for comparison. Nothing here
-is from the model, which is not built yet. Open rows stand in `signoff/pending`.
+The circuit here is that of commit 65e3c23; later commits changed benches, time-outs and documents. Its
+own clean-clone CI run (commit c5d7583, `.ci/run` with an empty HOME, 2026-12-23) was stopped unfinished after
+about 70 minutes, on a machine slower than the one of earlier runs. In it the dnl run at ff_cold passed its
+40-minute time-out, so the time-outs were raised afterwards. Figures marked (CI) are read from that run's
+folders. Figures marked (sim) are from `signoff sim signoff/bigpico.toml BENCH --corner C` on the same circuit,
+and the rest, marked (0d3190b), from the finished CI run of commit 0d3190b, whose blenders' restore pairs and
+second stage differed (design notes on the restore pair and on blender mismatch). The drawn pair is extracted
+(capacitance) in both paths of every bench, and the other blocks are simulated from their schematics. The first
+circuit's column is the schematic CI run of 2026-12-22. Nothing here is from the model, which is not built yet.
+Open rows stand in `signoff/pending`.
 
 | row | limit | first circuit, schematic | now, extracted pair | worst corner | margin | status |
 |---|---|---|---|---|---|---|
-| tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.54 to 8.48 ps | ss_hot, 1.62 V | 1.52 ps | met |
-| tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.11% | ss_hot | 0.89 | met |
-| tr_supply_stretch | at most 3% | 5.67% | 5.11% | ss_hot | | stretch, missed |
-| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.56 LSB (0.81 LSB before the symmetric restore) | ff_cold | 0.14 | met |
-| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 24.5 ps (17.3 ps over 27 samples with the offset bench reading later pairs, `signoff sim` at tt, note on the first edge) | tt | 15.5 ps | met |
-| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.4 ns | ss_hot | 7.6 ns | met |
-| power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.47 mW | tt | 0.13 mW | met |
-| pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA | ff_hot | 2.84 uA | met |
-| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.69 LSB | tt | 2.31 | met |
-| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.55 LSB | ss_cold | 1.45 | met |
+| tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.57 to 8.57 ps (CI) | ss_hot, 1.62 V | 1.43 ps | met |
+| tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.04% (CI) | ss_hot | 0.96 | met |
+| tr_supply_stretch | at most 3% | 5.67% | 5.04% (CI) | ss_hot | | stretch, missed |
+| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.50 LSB at ff_cold (sim), 0.35 ff_hot, 0.23 ss_cold, 0.18 ss_hot (CI); tt 0.23 (CI of 88255b9) | ff_cold | 0.20 | met |
+| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 16.8 ps (CI, 30 run logs, offset bench reading later pairs) | tt | 23.2 ps | met |
+| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.35 ns at ss_hot (sim), 11.71 ss_cold, 10.07 tt (CI) | ss_hot | 7.65 ns | met |
+| power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.474 mW (CI) | tt | 0.126 mW | met |
+| pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA (CI) | ff_hot | 2.84 uA | met |
+| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.69 LSB (0d3190b) | tt | 2.31 | met |
+| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.55 LSB (0d3190b); 0.72 at ss_cold (sim) | ss_cold | 1.45 | met |
 | model_tr, ctrl_bench, ctrl_reset, flow_slack, flow_violations | | not built | not built | | | pending |
-| bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.0 to 42.0% | | | for the datasheet |
+| bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.0 to 42.0% (0d3190b) | | | for the datasheet |
 
-The project's own rows from the same run:
+The project's own rows:
 
 | row | limit | now, extracted pair | worst corner | status |
 |---|---|---|---|---|
-| tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.54 to 8.48 ps | ss_hot | met |
-| td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% | ss_hot | met |
-| decision_margin: latch update to clk fall | at least 2 ns | 2.94 ns | ss_hot | met |
-| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.60% at ss_cold, 1.11% at tt (final circuit, CI run of 88255b9; 4.64% before the symmetric restore) | ss_cold | missed, pending |
-| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.69 LSB | tt | met |
-| droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.7% | ss_cold | missed, pending |
-| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 LSB (ss_hot), 0.27 LSB (tt) | ss_hot | missed, pending |
-| step_history: first edge after a code step made 9 ns ahead, against the next edge at that code | at most 0.25 LSB | 0.007 LSB (ss_hot), 0.005 LSB (tt), from `signoff sim` runs; not run at the other corners | ss_hot | met where run |
-| header_inrush: peak current at release | at most 30 mA | 22.0 mA | ff_cold | met |
-| wake_held_input: wrong decisions with an input held at release | 0 | 0 | | met |
-| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.033 and 0.067 step | ff_cold | met |
-| path sigmas under mismatch (input gate, sd, IS1 at code 0, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 2, 2, 1.5 ps | 0.49, 2.82, 2.60, 1.87, 1.87, 0.75 ps | tt | met |
-| path sigmas under mismatch (ld, T_D, IS1 at code 63) | 4 ps, 1%, 3.5 ps | 4.97 ps, 1.44%, 4.33 ps | tt | missed, pending |
-| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.31 ns at tt, 5.21 ns | ss_hot | missed, pending |
-| rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle (*) | at most 0.25 LSB | 2.61 LSB at tt, 2.11 LSB at ss_hot, 3.07 LSB at ff_cold | ff_cold | missed, pending |
-| wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it (*) | 0 | 0 at tt, 1 at ss_hot and ss_cold | ss_hot, ss_cold | missed, pending |
-| wake_first_pair: first pair's skew error while the header's main stage turns on (*) | at most 0.75 ps | 0.004 ps at tt, 0.006 ps at ss_hot, 0.063 ps at ss_cold | ss_cold | met where run |
-
-(*) Added after the CI run. Figures from `signoff sim` (2026-12-23, extracted pair) at tt and ss_hot, at
-ff_cold for rail_sharing and at ss_cold for the wake rows; notes on rail sharing and on input edges at release. The other corners have not
-been run.
+| tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.57 to 8.57 ps (CI) | ss_hot | met |
+| td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% (0d3190b); 1.40% at tt (sim) | ss_hot | met |
+| decision_margin: latch update to clk fall | at least 2 ns | 2.94 ns (0d3190b); 3.67 ns at ss_cold (sim) | ss_hot | met |
+| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.45% at ss_cold (sim); 1.11% at tt (CI of 88255b9) | ss_cold | missed, pending |
+| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.69 LSB (0d3190b) | tt | met |
+| droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.7% (0d3190b) | ss_cold | missed, pending |
+| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 at ss_hot, 0.31 at ss_cold, 0.25 at tt (sim) | ss_hot | missed, pending |
+| step_history: first edge after a code step made 9 ns ahead, against the next edge at that code | at most 0.25 LSB | at most 0.011 LSB at all five corners (sim) | ss_cold, ff_hot | met |
+| header_inrush: peak current at release | at most 30 mA | 22.0 mA (0d3190b) | ff_cold | met |
+| wake_held_input: wrong decisions with an input held at release | 0 | 0 at tt and ss_cold (CI) | | met |
+| wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it | 0 | 0 at tt, 1 at ss_hot (sim) and ss_cold (CI) | ss_hot, ss_cold | missed, pending |
+| wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.063 ps at ss_cold (CI), 0.006 at ss_hot (sim), 0.004 at tt (CI) | ss_cold | met where run |
+| rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle | at most 0.25 LSB | 3.07 at ff_cold, 2.61 at tt, 2.11 at ss_hot (sim) | ff_cold | missed, pending |
+| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.031 and 0.067 step (sim, four corners; ff_cold ended by its time-out on a loaded machine) | ss_cold | met where run |
+| path sigmas under mismatch (input gate, sd, IS1 at code 0, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 2, 2, 1.5 ps | 0.49, 2.82, 3.19, 1.65, 1.82, 0.77 ps (sim) | tt | met |
+| path sigmas under mismatch (ld, T_D, IS1 at code 63) | 4 ps, 1%, 3.5 ps | 4.97 ps, 1.44%, 4.23 ps (sim) | tt | missed, pending |
+| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt (sim), 5.21 ns at ss_hot (0d3190b) | ss_hot | missed, pending |
 
 The drawn pair alone (`signoff run signoff/ddlp.toml`, 2026-12-23) ends SIGNOFF PASS: DRC clean in KLayout and
 Magic, LVS matched, T_D shift 1.40% (tt), 3.95% (ss_hot) and 1.82% (ff_cold) against 5%, and its planted layout
 fault caught.
 
-At +150 ps the macro reads DCCB - DCCA = 26 at tt in the CI run (T_R 5.95 ps from the calibration copy). The
-plain buffer line moves 24 to 42% across the same supply range where T_R moves at most 5.11%.
+At +150 ps the macro reads DCCB - DCCA = 26 at tt in the CI run of commit 0d3190b (T_R 5.95 ps from the calibration copy). The
+plain buffer line moves 24 to 42% across the same supply range where T_R moves at most 5.04%.
 
 ## Pins
 
@@ -147,9 +144,14 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 - The first edge after a long idle comes out late, by about 20 ps at ss_cold before the coarse drivers, from the
   inner nodes of the short line's first stack (design note on history). Both paths share it, and the controller
   discards the first decision after `start`.
-- The first stage's sigma is 4.30 ps at code 63 against 3.5 ps, since its node floats between the two inputs'
-  edges when no leg is enabled on the early one. At code 0 it is 2.59 ps.
+- The first stage's sigma is 4.23 ps at code 63 against 3.5 ps, since its node floats between the two inputs'
+  edges when no leg is enabled on the early one. At code 0 it is 3.19 ps.
 - T_D's sigma (1.44%) and the long line's (4.97 ps) stay over their budgets of 1% and 4 ps.
-- T_I is 3.29 ns at tt against 2.5 ns, set by the pair's short line and the first stage's node.
-- The crossings (`make crossings`, outside CI) were run before the coarse drivers (design note on the crossings).
+- T_I is 3.27 ns at tt against 2.5 ns, set by the pair's short line and the first stage's node.
+- At the crossings (`make crossings`, outside CI) T_R shifts by 6.25% at ss with low passives, 1.62 to 1.98 V
+  and 125 C, against 6%. The macro has no result at some crossings (design note on the crossings).
+- With the other path running, a path's delay is 0.9 to 3.1 LSB longer than with it idle, through the shared
+  gated rail, and up to 1.07 LSB of that moves with skew (note on rail sharing).
+- An input edge 170 to 300 ps after `pd` falls can enter its line alone, and the pair after it can then be
+  decided wrongly at 20 ps of skew at the slow corners (note on input edges at release).
 - Only rising edges carry the code; falling edges follow the later input of each blender.
