@@ -130,3 +130,42 @@ bench in the CI run above.
      - 10.6
      - 11.4
      - not run
+
+Run of the final circuit
+------------------------
+The project's CI run of commit 03198b9 took 59 minutes in all. The clean-clone
+CI run of commit c5d7583 here (``.ci/run`` with an empty HOME, 8 cores,
+2026-12-23) was stopped unfinished after about 70 minutes. The first 25
+minutes of it shared the machine with a crossings run at low priority, and
+the last 20 with seven ``signoff sim`` runs. Run times read from its folders
+(deck written to last log line):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs finished
+     - minutes each
+   * - dnl
+     - 3 of 5
+     - 39; the runs at tt and ff_cold passed the 40-minute time-out
+   * - offset (30 samples, the bench reading later pairs)
+     - 30
+     - 4 to 6, and 11 to 12 while the other runs shared the machine
+   * - trsup
+     - 5
+     - 5
+   * - wake (with the race and header cases)
+     - 5 started
+     - 8 to 16
+   * - power
+     - 1
+     - 7
+
+The same benches took about half as long in the CI run of commit 0d3190b,
+so this machine ran about twice slower. The time-outs in
+``signoff/bigpico.toml`` were raised to leave room for it (dnl and macro
+100 minutes). On the machine of the 59-minute run we expect the added
+processor time (offset about twice, the skew bench at three corners, the
+wake and history cases) to take the whole run past the 60-minute aim. This
+was not measured.
