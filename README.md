@@ -48,7 +48,7 @@ Open rows stand in `signoff/pending`.
 | tr_supply_stretch | at most 3% | 5.67% | 5.04% (CI) | ss_hot | | stretch, missed |
 | dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.50 LSB at ff_cold (sim), 0.35 ff_hot, 0.23 ss_cold, 0.18 ss_hot (CI); tt 0.23 (CI of 88255b9) | ff_cold | 0.20 | met |
 | offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 16.8 ps (CI, 30 run logs, offset bench reading later pairs) | tt | 23.2 ps | met |
-| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.35 ns at ss_hot (sim), 11.71 ss_cold, 10.07 tt (CI) | ss_hot | 7.65 ns | met |
+| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.35 ns (CI, all five corners) | ss_hot | 7.65 ns | met |
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.474 mW (CI) | tt | 0.126 mW | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA (CI) | ff_hot | 2.84 uA | met |
 | function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.69 LSB (0d3190b) | tt | 2.31 | met |
@@ -69,11 +69,11 @@ The project's own rows:
 | history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 at ss_hot, 0.31 at ss_cold, 0.25 at tt (sim) | ss_hot | missed, pending |
 | step_history: first edge after a code step made 9 ns ahead, against the next edge at that code | at most 0.25 LSB | at most 0.011 LSB at all five corners (sim) | ss_cold, ff_hot | met |
 | header_inrush: peak current at release | at most 30 mA | 22.0 mA (0d3190b) | ff_cold | met |
-| wake_held_input: wrong decisions with an input held at release | 0 | 0 at tt and ss_cold (CI) | | met |
-| wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it | 0 | 0 at tt, 1 at ss_hot (sim) and ss_cold (CI) | ss_hot, ss_cold | missed, pending |
-| wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.063 ps at ss_cold (CI), 0.006 at ss_hot (sim), 0.004 at tt (CI) | ss_cold | met where run |
+| wake_held_input: wrong decisions with an input held at release | 0 | 0 (CI, all five corners) | | met |
+| wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it | 0 | 0 at tt, ff_cold and ff_hot, 1 at ss_hot and ss_cold (CI) | ss_hot, ss_cold | missed, pending |
+| wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.43 ps (CI, all five corners) | ff_hot | met |
 | rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle | at most 0.25 LSB | 3.07 at ff_cold, 2.61 at tt, 2.11 at ss_hot (sim) | ff_cold | missed, pending |
-| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.031 and 0.067 step (sim, four corners; ff_cold ended by its time-out on a loaded machine) | ss_cold | met where run |
+| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.038 and 0.078 step (sim, all five corners) | ff_cold | met |
 | path sigmas under mismatch (input gate, sd, IS1 at code 0, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 2, 2, 1.5 ps | 0.49, 2.82, 3.19, 1.65, 1.82, 0.77 ps (sim) | tt | met |
 | path sigmas under mismatch (ld, T_D, IS1 at code 63) | 4 ps, 1%, 3.5 ps | 4.97 ps, 1.44%, 4.23 ps (sim) | tt | missed, pending |
 | path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt (sim), 5.21 ns at ss_hot (0d3190b) | ss_hot | missed, pending |
