@@ -219,7 +219,7 @@ findings are open unless a row says otherwise.
      - The enable latch can race an input edge that comes within a few hundred ps of pd falling.
      - low
      - None. The enable itself resolves cleanly: at ss_hot an edge up to 71 ps after pd is held out, one at 121 ps lifts the enable to 0.48 V without reaching the line, and from 170 ps the edge enters (note on input edges at release). An edge that enters runs through its line alone and shifts that line's next edge.
-     - wake bench, sig_a rising about 100 and 300 ps after pd and the pair 8 ns after its fall (wake_input_race, 0 wrong): 0 at tt, 1 of 4 at ss_hot and at ss_cold (edge at 271 and 238 ps, sig_b leading by 20 ps), missed and pending. signoff sim at tt, ss_hot and ss_cold, 2026-12-23; ff corners not run.
+     - wake bench, sig_a rising about 100 and 300 ps after pd and the pair 8 ns after its fall (wake_input_race, 0 wrong): 0 at tt, 1 of 4 at ss_hot and at ss_cold (edge at 271 and 238 ps, sig_b leading by 20 ps), missed and pending. signoff sim at tt, ss_hot and ss_cold, 2026-12-23; 0 at ff_cold and ff_hot in the CI run of commit c5d7583.
    * - RV3-6
      - The droop ramp (130 to 450 ns) ends before the flip at +150 ps at tt and ff_cold, so those decisions are made at a steady 1.62 V.
      - low
@@ -234,7 +234,7 @@ findings are open unless a row says otherwise.
      - The droop during a pair while only the soft-start stage is on could reach about 2%.
      - low
      - None needed at the corners run. At ss_hot the first allowed pair (5.98 ns after pd) does cross the lines while the main stage turns on (its gate at 50% at 3.82 ns and at 10% at 9.51 ns), but the rail dips 0.80% during it, inside the 1% budget. At tt and ss_cold the gate is at 10% before the pair leaves (5.94 and 5.51 ns).
-     - wake bench, first pair's skew at the detector against a pair 20 ns later (wake_first_pair, at most 0.75 ps): 0.004 ps at tt, 0.006 ps at ss_hot, 0.063 ps at ss_cold, met. signoff sim, 2026-12-23; ff corners not run.
+     - wake bench, first pair's skew at the detector against a pair 20 ns later (wake_first_pair, at most 0.75 ps): 0.004 ps at tt, 0.006 ps at ss_hot, 0.063 ps at ss_cold, met. signoff sim, 2026-12-23. 0.060 ps at ff_cold and 0.43 ps at ff_hot in the CI run of commit c5d7583, met.
 
 Findings on the coarse drivers
 ------------------------------

@@ -117,4 +117,4 @@ budget and well under the 2% that the review estimated for the soft-start
 stage alone, and the pair's skew at the detector moved by 0.006 ps against
 the pair 20 ns later (0.063 ps at ss_cold, the largest of the three).
 
-Not run: ff_cold and ff_hot for either addition.
+The ff corners were run only in the CI run of commit c5d7583, which was stopped unfinished: no wrong decision in the race cases, and a first-pair error of 0.060 ps at ff_cold and 0.43 ps at ff_hot.
