@@ -52,7 +52,7 @@ Open rows stand in `signoff/pending`.
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.474 mW (CI) | tt | 0.126 mW | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA (CI) | ff_hot | 2.84 uA | met |
 | function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.89 LSB (CI) | tt | 2.11 | met |
-| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 0.89 LSB at tt, 0.72 at ss_cold, 0.58 at ss_hot (CI); ff corners not read (1.55 LSB worst at all five in 0d3190b) | tt | 2.11 | met where read |
+| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.21 LSB (CI, all five corners) | ff_cold | 1.79 | met |
 | model_tr, ctrl_bench, ctrl_reset, flow_slack, flow_violations | | not built | not built | | | pending |
 | bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.0 to 42.0% (0d3190b) | | | for the datasheet |
 
@@ -62,10 +62,10 @@ The project's own rows:
 |---|---|---|---|---|
 | tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.57 to 8.57 ps (CI) | ss_hot | met |
 | td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% (0d3190b); 1.40% at tt (sim) | ss_hot | met |
-| decision_margin: latch update to clk fall | at least 2 ns | 3.01 ns at ss_hot, 3.67 at ss_cold, 5.29 at tt (CI); ff corners not read | ss_hot | met where read |
-| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.45% at ss_cold, 1.23% at tt, 0.47% at ss_hot (CI) | ss_cold | missed, pending |
-| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.69 LSB (0d3190b) | tt | met |
-| droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.7% (0d3190b) | ss_cold | missed, pending |
+| decision_margin: latch update to clk fall | at least 2 ns | 3.01 ns (CI, all five corners) | ss_hot | met |
+| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.45% at ss_cold, at most 1.23% elsewhere (CI, all five corners) | ss_cold | missed, pending |
+| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.89 LSB at tt, 0.14 at ss_hot, +150 ps (CI; -150 ps not read) | tt | met where read |
+| droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.4% (CI) | ss_cold | missed, pending |
 | history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 at ss_hot, 0.31 at ss_cold, 0.25 at tt (sim) | ss_hot | missed, pending |
 | step_history: first edge after a code step made 9 ns ahead, against the next edge at that code | at most 0.25 LSB | at most 0.011 LSB at all five corners (sim) | ss_cold, ff_hot | met |
 | header_inrush: peak current at release | at most 30 mA | 22.0 mA (0d3190b) | ff_cold | met |
