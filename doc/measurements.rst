@@ -135,7 +135,7 @@ Run of the final circuit
 ------------------------
 The project's CI run of commit 03198b9 took 59 minutes in all. The clean-clone
 CI run of commit c5d7583 here (``.ci/run`` with an empty HOME, 8 cores,
-2026-12-23) was stopped unfinished after about 100 minutes. For its first
+2026-12-23) was stopped unfinished after about 95 minutes. For its first
 45 minutes it shared the machine with a crossings run at low priority, and
 for the next 30 with seven ``signoff sim`` runs. Run times read from its folders
 (deck written to last log line):

@@ -32,7 +32,7 @@ analog part down between samples.
 
 The circuit here is that of commit 65e3c23; later commits changed benches, time-outs and documents. Its
 own clean-clone CI run (commit c5d7583, `.ci/run` with an empty HOME, 2026-12-23) was stopped unfinished after
-about 100 minutes, on a machine slower than the one of earlier runs. In it the dnl runs at tt and ff_cold passed their
+about 95 minutes, on a machine slower than the one of earlier runs. In it the dnl runs at tt and ff_cold passed their
 40-minute time-out, so the time-outs were raised afterwards. Figures marked (CI) are read from that run's
 folders. Figures marked (sim) are from `signoff sim signoff/bigpico.toml BENCH --corner C` on the same circuit,
 and the rest, marked (0d3190b), from the finished CI run of commit 0d3190b, whose blenders' restore pairs and
