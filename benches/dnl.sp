@@ -8,6 +8,10 @@ Bigpico DNL over the 64 fine codes of both paths
 .csparam half={vdd/2}
 .csparam period=20n
 
+* At the default truncation tolerance single steps moved by up to 2 ps and
+* dnl_lsb by 0.3 LSB at ff_cold.
+.options trtol=1
+
 * SUPPLIES
 vmacro vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
@@ -30,7 +34,7 @@ cload_b b_first 0 2f   $ controller input
 .control
 shell rm -f edges.txt
 save xdut.xmacro.in_a xdut.xmacro.out_a xdut.xmacro.in_b xdut.xmacro.out_b
-tran 20p 1.3u
+tran 20p 1.3u 0 0.5n
 
 * EDGE RECORD
 * One line per code and path, read by the step extraction. Times count from

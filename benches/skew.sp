@@ -7,6 +7,10 @@ Bigpico rail sharing, one path's delay against the other path's skew on the gate
 .param step=0 reference=1 code_a=0 code_b=0
 .csparam half={vdd/2}
 
+* Tolerance as in the dnl bench, whose single steps moved by up to 2 ps at the
+* default truncation tolerance.
+.options trtol=1
+
 * SUPPLIES
 vmacro vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
@@ -90,7 +94,7 @@ foreach code 0 63
   alterparam code_a = $code
   alterparam code_b = $code
   reset
-  tran 20p 71n
+  tran 20p 71n 0 0.5n
   meas tran in_a when v(sig_a) = $&half rise=2
   meas tran out_a when v(xdut.xmacro.out_a) = $&half rise=2
   meas tran in_b when v(sig_b) = $&half rise=3
@@ -126,7 +130,7 @@ foreach code 0 63
     set idle_b = $idle_b_63
   end
   reset
-  tran 20p 351n
+  tran 20p 351n 0 0.5n
   set worst_code = 0
   set low_a = 100
   set high_a = -100

@@ -59,3 +59,56 @@ tighter tolerance, so dnl stays at the default. The macro's err_lsb moved by
 1.2 LSB, so the macro bench (and the droop rows, which run its deck) takes
 trtol = 1. At trtol = 1 the last case read one code fewer than at reltol
 1e-4; its calibration T_R sat 0.5% above reltol 1e-4's.
+
+Truncation tolerance in the dnl and skew benches
+------------------------------------------------
+The dnl bench ran at the default truncation tolerance with its time step held
+to 20 ps by the 20 ps print step, since ngspice takes the smaller of the print
+step and a fiftieth of the run as its largest step. That was the slowest run of
+CI and still not accurate enough. We ran its deck at ff_cold, the corner of
+its worst figure, from the run folder of the final circuit, one core each,
+2026-12-23 and 2026-12-24. The pair is the drawn, extracted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step, truncation tolerance
+     - dnl_lsb
+     - largest change of one edge against the tightest run
+     - run time
+   * - 20 ps, default (the bench as it was)
+     - 0.496 LSB
+     - 1.7 ps
+     - 34 min, machine shared
+   * - 50 ps, default
+     - 1.779 LSB
+     - not compared, 18 ps against the first row
+     - 10 min
+   * - 20 ps, trtol = 1 (tightest)
+     - 0.176 LSB
+     - reference
+     - 22 min
+   * - 0.1 ns, trtol = 1
+     - 0.153 LSB
+     - 1.0 ps
+     - 15 min
+   * - 0.5 ns, trtol = 1 (the macro bench's setting)
+     - 0.175 LSB
+     - 1.0 ps
+     - 12 min
+
+The default tolerance put single steps up to 2.2 ps off the tightest run, at
+a T_R of 4.5 ps, and raised dnl_lsb by 0.32 LSB. At trtol = 1 the largest step
+hardly matters, so the dnl bench now runs at trtol = 1 with steps of up to
+0.5 ns, as the macro bench does, and takes about a third of its old time.
+Edges of one run still scatter by about 1 ps against another setting, so a
+dnl figure carries about 0.2 LSB of numerical uncertainty at ff_cold.
+
+The skew bench uses the same setting. At tt it ran in 8.6 min against 21.6,
+and skew_lsb read 2.33 LSB against 2.61, skew_spread_lsb 0.36 against 0.66
+(``signoff sim signoff/bigpico.toml skew --corner tt``, 2026-12-24).
+
+The offset bench keeps its 20 ps step. Its edges are tanh sources without
+breakpoints, and at trtol = 1 with steps of up to 0.5 ns its first six
+samples scattered from -28 to +41 ps, against a sigma of 5 ps before. The wake and power benches
+were not changed or rerun.
