@@ -130,3 +130,5 @@ processor time over the five corners, so the row is judged at tt, ss_hot and
 ff_cold only, where T_D is typical, largest and smallest. A larger time step halves the time but moves the
 delays by more than the row's limit (above). The bench was not run at
 ss_cold or ff_hot, nor with mismatch, nor with a 10 ps time step.
+
+Three attempts on the row are recorded in Rail sharing between the two paths: attempts.
