@@ -253,6 +253,41 @@ bench's step was left as it is. With a 10 ps step, attempt 3 would meet the
 row at tt, which makes it the candidate for the next cut. It was not run
 at ss_hot or ff_cold.
 
+Attempt 3 with the bench's tighter tolerance
+--------------------------------------------
+After these attempts the skew bench moved to trtol = 1 with steps of up to
+0.5 ns (note on bench tolerance). Attempt 3 on that bench
+(``signoff sim signoff/bigpico.toml skew --corner tt`` and ``--corner
+ff_cold``, 2026-12-24, extracted pair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T_R
+     - skew_zero_lsb
+     - skew_full_lsb
+     - skew_lsb
+     - skew_spread_lsb
+   * - tt
+     - 5.86 ps
+     - 0.18
+     - 0.23
+     - 0.23
+     - 0.41
+   * - ff_cold
+     - 4.49 ps
+     - 0.24
+     - 0.29
+     - 0.29
+     - 0.41
+
+The row is met at tt and missed at ff_cold by 0.04 LSB, and ss_hot was not
+run. The split header changes the header's ports and the power plan of the
+macro, so it needs a design review and a run of every bench at every corner
+before it can go in. It is the best figure on the row, 0.29 LSB, and it is
+not built.
+
 What was not run
 ----------------
 No attempt was run at ss_hot or ff_cold, where the row is also judged. The
