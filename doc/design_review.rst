@@ -285,7 +285,7 @@ the coarse drivers records. Runs are at tt on the extracted pair on
    * - RV4-6
      - Each driver edge draws about 0.45 pC from the gated rail inside the other path's T_D window, which can move T_D by about 0.6% with skew and code.
      - medium
-     - None. The circuit is unchanged.
+     - None built. Three attempts are recorded (attempt record on rail sharing): doubled decoupling (no change), a filtered branch per line (2.09 LSB at tt), and the header's main stage split between the lines (0.23 LSB at tt and 0.29 at ff_cold on the skew bench at trtol = 1, ss_hot not run), which needs a design review and every corner before it is built.
      - skew bench, skew from -T_D to +T_D in T_D/8 at codes 0 and 63, against each path's delay with the other idle (rail_sharing, at most 0.25 LSB): 2.61 LSB at tt, 2.11 LSB at ss_hot and 3.07 LSB at ff_cold, missed and pending. The other path's edge lengthens a path's delay by 0.9 to 3.1 LSB at every skew, equally for both paths at zero skew; the part that moves with skew is up to 0.66 LSB at tt, 0.25 at ss_hot and 1.07 at ff_cold (note on rail sharing). signoff sim, 2026-12-23; ss_cold and ff_hot not run, and the row is judged at tt, ss_hot and ff_cold only, for CI time.
    * - RV4-7
      - The mismatch and linearity evidence was for a 4 x 4 um node and one dcdl at tt.
