@@ -26,6 +26,9 @@ run named in the row):
    * - the same pair behind the coarse drivers, with the second stage of commit 65e3c23 (extracted pair)
      - 4.97 ps
      - 1.44%
+   * - the same, with the buffers' output stage back at 7.6/19.2 um (extracted pair)
+     - 3.80 ps
+     - 1.07%
 
 Between the second and third rows both the pair's output stage and the
 blenders on sd and ld changed, and 30 samples give a sigma to about 13%, so
@@ -40,6 +43,77 @@ first-stage blenders, which then integrated straight from sd and ld, bent
 their phases at 1.62 V when the edges rose slower than about 3 T_D (note on
 recentring the pair). The coarse drivers now stand between the pair and the
 first stage, so that reason may no longer hold. Going back to the narrower
-output stage would change the drawn pair, T_D and its supply balance, and
-needs a run at every corner. It was not tried in this build, and the row
-stays open with 4.97 ps.
+output stage changes the drawn pair, T_D and its supply balance.
+
+Narrower output stage
+---------------------
+We put the output stage of both buffers back at 7.6/19.2 um (L = 1 um), in
+the schematic and in the layout's size table, and kept the 5 x 5 um MIM on
+the buffers' middle node. The pair was redrawn with ``make layout`` and
+extracted, and the path bench was run on 2026-12-23 with ``taskset -c 6,7
+signoff sim signoff/bigpico.toml path --corner tt --samples 30 -j 2``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (30 samples, tt)
+     - output stage 10/25 um (final circuit)
+     - output stage 7.6/19.2 um
+   * - gate output to ld sigma (limit 4 ps)
+     - 4.97 ps
+     - 3.80 ps
+   * - gate output to sd sigma (limit 4 ps)
+     - not recorded
+     - 3.27 ps
+   * - T_D sigma, share of T_D (limit 1%)
+     - 1.44%
+     - 1.07% (4.02 ps of 376.7 ps)
+   * - first-stage blender sigma, code 0 and code 63 (limit 3.5 ps)
+     - 3.19 and 4.23 ps
+     - 3.71 and 3.69 ps
+   * - intrinsic delay
+     - 3.27 ns
+     - 3.31 ns
+
+T_R against supply on the same extracted pair (``taskset -c 6,7 signoff sim
+signoff/bigpico.toml trsup --corner CORNER``, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T_R at 1.62 / 1.98 V
+     - shift (limit 6%)
+   * - tt
+     - 6.00 / 5.86 ps
+     - 2.37%
+   * - ss_hot
+     - 8.58 / 8.16 ps
+     - 5.05%
+   * - ff_cold
+     - 4.61 / 4.59 ps
+     - 1.36%
+
+The final circuit's figures are those recorded for its open rows. The
+narrower stage meets path_ld_sigma at tt, and T_R and its supply shift stay
+within 0.03 ps and 0.1% of the final circuit's own trsup runs of the same
+day (tt 2.29%, ss_hot 5.04%, ff_cold 1.34%). T_D sigma still misses 1%. The
+first stage's sigma at code 0 rose from 3.19 to 3.71 ps and now misses
+3.5 ps, while at code 63 it fell from 4.23 to 3.69 ps. With 30 samples none
+of these sigmas is known to better than about 13%, so a run with more
+samples is needed before the first stage's change is read as real.
+
+The narrower stage meets path_ld_sigma in the row's own run (30 samples at
+tt) and the 6% supply limit at the three corners run, but it was not kept.
+A change of the drawn pair needs every bench at every corner, which does not
+fit this build. Before it could go in it would still need:
+
+- DRC and LVS of the redrawn pair (``signoff run signoff/ddlp.toml``);
+- the ddlp bench at every corner (td_shift, and the 10-90% edges on sd and
+  ld, which must stay at least 1.1 T_D);
+- trsup at ss_cold and ff_hot and at the crossings;
+- ddlp_powerup, dnl, macro, droop, droop_step, history and skew at every
+  corner, because the first-stage blenders now see slower edges at 1.62 V;
+- a path run with more samples for the first stage's sigma.
+
+The row stays open with 4.97 ps.

@@ -42,3 +42,105 @@ Options not tried yet: a third kind of cell whose slope profile fills the gap
 between ss_hot and ff_cold, equalising the edges into the two output buffers
 without changing their delay, and a larger T_D (limited at ss_hot by the
 10 ps ceiling on T_R).
+
+Crossing at ss with low passives
+--------------------------------
+The crossings configuration holds T_R's supply shift to the same 6% at its
+own corners (design note on the crossings of the specification's ranges). On
+the final circuit the row is missed at ss devices with low MIM and resistance
+at 125 C, with 6.25% (8.30 ps at 1.62 V, 7.80 ps at 1.98 V), while the main
+configuration's worst corner is ss_hot with 5.04% (CI). T_R falls as the
+supply rises at the hot corners and rises from 1.62 to 1.80 V at the cold
+ones, so a trim of the pair's balance trades one side against the other.
+
+We made three changes to the drawn pair. Each one changed the pair's
+schematic and the size table of its layout script together, rebuilt the GDS
+with ``make layout`` and ran trsup on the extracted pair, on 2026-12-23:
+
+.. code-block:: text
+
+   taskset -c 6,7 signoff sim signoff/crossings.toml trsup --corner ss_hot_small_passives
+   taskset -c 6,7 signoff sim signoff/bigpico.toml trsup --corner CORNER
+
+1. Short cell pull-up from 7.5 to 6.5 um (two fingers of 3.25 um).
+2. Long cell pull-up from 45 to 55 um, short cell as built.
+3. Long cell pull-up from 45 to 40 um, short cell as built.
+
+The figures are T_R at 1.62 and 1.98 V and the shift over the five supplies,
+as a share of T_R at 1.80 V. The two crossings are ss with low MIM and
+resistance at 125 C, and ff with high MIM and resistance at -40 C. The first
+column is the pair as built, run the same way on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - as built
+     - 1. short pull-up 6.5 um
+     - 2. long pull-up 55 um
+     - 3. long pull-up 40 um
+   * - crossing ss, low passives, 125 C
+     - 8.30 / 7.80 ps, 6.25%, missed
+     - 7.89 / 7.46 ps, 5.62%
+     - 9.60 / 8.88 ps, 7.76%, missed
+     - 7.35 / 7.02 ps, 4.61%
+   * - ss_hot
+     - 8.57 / 8.15 ps, 5.04%
+     - 8.08 / 7.75 ps, 4.22%
+     - 9.76 / 9.14 ps, 6.53%, missed
+     - 7.68 / 7.41 ps, 3.52%
+   * - ff_hot
+     - 7.33 / 7.01 ps, 4.51%
+     - 6.90 / 6.64 ps, 3.91%
+     - 8.44 / 7.98 ps, 5.64%
+     - 6.55 / 6.34 ps, 3.29%
+   * - ff_cold
+     - 4.59 / 4.58 ps, 1.34%
+     - 4.21 / 4.28 ps, 2.32%
+     - 5.38 / 5.24 ps, 2.76%
+     - 4.03 / 4.12 ps, 2.53%
+   * - ss_cold
+     - 5.47 / 5.54 ps, 2.32%
+     - 4.96 / 5.18 ps, 4.71%
+     - not run
+     - 4.83 / 5.03 ps, 4.44%
+   * - tt
+     - 5.98 / 5.85 ps, 2.29%
+     - 5.58 / 5.54 ps, 1.44%
+     - not run
+     - 5.29 / 5.28 ps, 1.07%
+   * - crossing ff, high passives, -40 C
+     - 4.72 / 4.79 ps, 2.20%
+     - 4.28 / 4.45 ps, 4.14%
+     - not run
+     - 4.20 / 4.36 ps, 3.97%
+
+Attempts 1 and 3 shorten T_D (T_R at tt and 1.80 V falls from 5.96 ps to
+5.61 and 5.34 ps). Both pull the hot corners down and push the cold ones up,
+as the recentring sweeps found for every knob that lowers T_D (design note
+on the recentred pair). The shift at ss_cold and at the cold crossing
+roughly doubles, but stays under the hot crossing's in both attempts.
+Attempt 3 gets more from the hot side for less on the cold side, and its
+worst corner is the hot crossing with 4.61%.
+
+The long cell's pull-up gate loads the previous cell's node, so widening it
+in attempt 2 slowed the whole long line. T_R rose by 13 to 16% and the hot
+corners moved the wrong way. It missed at the first two corners and was run
+at four only. Its T_R at ss_hot and 1.62 V, 9.76 ps, also misses the
+tr_window row (at most 9 ps).
+
+Attempts 1 and 3 meet the 6% limit at every corner that was run, and so do
+the tr and tr_window rows. Neither was kept, because each moves T_D and the
+balance of the drawn pair, and a change of the pair must be judged by every
+bench at every corner, which does not fit this build. Before one of them
+could go in it would still need:
+
+- DRC and LVS of the redrawn pair (``signoff run signoff/ddlp.toml``);
+- the ddlp bench at every corner (td_shift, and the 10-90% edges on sd and
+  ld, which must stay at least 1.1 T_D);
+- every other bench of the main configuration at every corner, in
+  particular dnl, macro, droop, droop_step, history, skew, offset, path and
+  ddlp_powerup;
+- the remaining crossings (trsup at ss, 1.98 V, -40 C with high passives, at
+  ff, 1.62 V, 125 C with low passives, at sf and at fs, and dnl and macro at
+  all six).
