@@ -75,8 +75,14 @@ signoff sim signoff/bigpico.toml path --corner tt --samples 30 -j 2``:
      - 3.27 ns
      - 3.31 ns
 
-T_R against supply on the same extracted pair (``taskset -c 6,7 signoff sim
-signoff/bigpico.toml trsup --corner CORNER``, 2026-12-23):
+The final circuit's figures are those recorded for its open rows. T_D sigma
+still misses 1%. The first stage's sigma at code 0 rose from 3.19 to 3.71 ps
+and now misses 3.5 ps, while at code 63 it fell from 4.23 to 3.69 ps. With
+30 samples none of these sigmas is known to better than about 13%, so a run
+with more samples is needed before the first stage's change is read as real.
+
+T_R against supply on the same extracted pair (``taskset -c 6 signoff sim
+signoff/bigpico.toml trsup --corner CORNER``, one core a run, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -94,24 +100,42 @@ signoff/bigpico.toml trsup --corner CORNER``, 2026-12-23):
      - 4.61 / 4.59 ps
      - 1.36%
 
-The final circuit's figures are those recorded for its open rows. The
-narrower stage meets path_ld_sigma at tt, and T_R and its supply shift stay
-within 0.03 ps and 0.1% of the final circuit's own trsup runs of the same
-day (tt 2.29%, ss_hot 5.04%, ff_cold 1.34%). T_D sigma still misses 1%. The
-first stage's sigma at code 0 rose from 3.19 to 3.71 ps and now misses
-3.5 ps, while at code 63 it fell from 4.23 to 3.69 ps. With 30 samples none
-of these sigmas is known to better than about 13%, so a run with more
-samples is needed before the first stage's change is read as real.
+T_R and its shift stay within 0.03 ps and 0.1% of the pair as built, run
+the same way on the same day (tt 2.29%, ss_hot 5.04%, ff_cold 1.34%).
+
+The redrawn pair passes DRC and LVS (5631 um2, against 5718.5 um2 as
+built) in ``taskset -c 6,7 signoff run signoff/ddlp.toml --only drawn -j 2``.
+The ddlp bench (``taskset -c 6 signoff sim signoff/ddlp.toml ddlp --corner
+CORNER``, 2026-12-23) gives T_D at 1.80 V, td_shift (limit 5%) and the 10-90%
+edge on sd and ld over T_D, smallest at 1.98 V and largest at 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - as built
+     - output stage 7.6/19.2 um
+   * - tt
+     - 376 ps, 1.40%, 1.18 to 1.90
+     - 377 ps, 1.43%, 1.40 to 2.28
+   * - ss_hot
+     - 529 ps, 3.95%, 1.03 to 1.44
+     - 530 ps, 3.97%, 1.21 to 1.71
+   * - ff_cold
+     - 293 ps, 1.82%, 1.26 to 2.28
+     - 294 ps, 1.71%, 1.51 to 2.75
+
+T_D and td_shift barely move. The edges are about 20% slower and stay under
+3 T_D, the point where the first-stage blenders bent their phases before the
+coarse drivers went in (note on recentring the pair).
 
 The narrower stage meets path_ld_sigma in the row's own run (30 samples at
 tt) and the 6% supply limit at the three corners run, but it was not kept.
 A change of the drawn pair needs every bench at every corner, which does not
 fit this build. Before it could go in it would still need:
 
-- DRC and LVS of the redrawn pair (``signoff run signoff/ddlp.toml``);
-- the ddlp bench at every corner (td_shift, and the 10-90% edges on sd and
-  ld, which must stay at least 1.1 T_D);
-- trsup at ss_cold and ff_hot and at the crossings;
+- the ddlp bench and trsup at ss_cold and ff_hot, and trsup at the
+  crossings;
 - ddlp_powerup, dnl, macro, droop, droop_step, history and skew at every
   corner, because the first-stage blenders now see slower edges at 1.62 V;
 - a path run with more samples for the first stage's sigma.

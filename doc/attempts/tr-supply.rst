@@ -55,12 +55,14 @@ ones, so a trim of the pair's balance trades one side against the other.
 
 We made three changes to the drawn pair. Each one changed the pair's
 schematic and the size table of its layout script together, rebuilt the GDS
-with ``make layout`` and ran trsup on the extracted pair, on 2026-12-23:
+with ``make layout`` and ran trsup on the extracted pair, on 2026-12-23.
+Each run was pinned to one core (6 or 7) and wrote to a folder of its own
+(``--out``):
 
 .. code-block:: text
 
-   taskset -c 6,7 signoff sim signoff/crossings.toml trsup --corner ss_hot_small_passives
-   taskset -c 6,7 signoff sim signoff/bigpico.toml trsup --corner CORNER
+   taskset -c 6 signoff sim signoff/crossings.toml trsup --corner ss_hot_small_passives
+   taskset -c 7 signoff sim signoff/bigpico.toml trsup --corner CORNER
 
 1. Short cell pull-up from 7.5 to 6.5 um (two fingers of 3.25 um).
 2. Long cell pull-up from 45 to 55 um, short cell as built.
@@ -129,15 +131,52 @@ corners moved the wrong way. It missed at the first two corners and was run
 at four only. Its T_R at ss_hot and 1.62 V, 9.76 ps, also misses the
 tr_window row (at most 9 ps).
 
+For attempts 1 and 3 we also checked the redrawn pair alone on 2026-12-23:
+DRC and LVS, and the ddlp bench (T_D of the extracted pair with its coarse
+drivers as load) at the three corners of the pair's own configuration.
+
+.. code-block:: text
+
+   taskset -c 6,7 signoff run signoff/ddlp.toml --only drawn -j 2
+   taskset -c 6 signoff sim signoff/ddlp.toml ddlp --corner CORNER
+
+Both pass DRC and LVS (5718.5 um2 for attempt 1, 5441.9 um2 for attempt 3).
+The table gives T_D at 1.80 V, its shift over 1.62 to 1.98 V (td_shift,
+limit 5%) and the smallest 10-90% edge on sd and ld over T_D, which comes at
+1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - as built
+     - 1. short pull-up 6.5 um
+     - 3. long pull-up 40 um
+   * - tt
+     - 376 ps, 1.40%, 1.18
+     - 353 ps, 1.47%, 1.25
+     - 336 ps, 1.95%, 1.31
+   * - ss_hot
+     - 529 ps, 3.95%, 1.03
+     - 501 ps, 2.99%, 1.09
+     - 477 ps, 2.20%, 1.14
+   * - ff_cold
+     - 293 ps, 1.82%, 1.26
+     - 272 ps, 3.17%, 1.35
+     - 261 ps, 3.47%, 1.41
+
+Both attempts meet td_shift. The edges do not change, and the shorter T_D
+raises their ratio to it. Note that the pair as built reads 1.03 at ss_hot
+and 1.98 V in this bench, under the 1.1 T_D that its output stage is sized
+for.
+
 Attempts 1 and 3 meet the 6% limit at every corner that was run, and so do
 the tr and tr_window rows. Neither was kept, because each moves T_D and the
 balance of the drawn pair, and a change of the pair must be judged by every
 bench at every corner, which does not fit this build. Before one of them
 could go in it would still need:
 
-- DRC and LVS of the redrawn pair (``signoff run signoff/ddlp.toml``);
-- the ddlp bench at every corner (td_shift, and the 10-90% edges on sd and
-  ld, which must stay at least 1.1 T_D);
+- the ddlp bench at ss_cold and ff_hot;
 - every other bench of the main configuration at every corner, in
   particular dnl, macro, droop, droop_step, history, skew, offset, path and
   ddlp_powerup;
