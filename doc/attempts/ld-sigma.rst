@@ -99,9 +99,16 @@ signoff/bigpico.toml trsup --corner CORNER``, one core a run, 2026-12-23):
    * - ff_cold
      - 4.61 / 4.59 ps
      - 1.36%
+   * - ss_cold
+     - 5.50 / 5.55 ps
+     - 2.20%
+   * - ff_hot
+     - 7.34 / 7.01 ps
+     - 4.55%
 
-T_R and its shift stay within 0.03 ps and 0.1% of the pair as built, run
-the same way on the same day (tt 2.29%, ss_hot 5.04%, ff_cold 1.34%).
+T_R and its shift stay within 0.03 ps and 0.12% of the pair as built, run
+the same way on the same day (tt 2.29%, ss_hot 5.04%, ff_cold 1.34%,
+ss_cold 2.32%, ff_hot 4.51%).
 
 The redrawn pair passes DRC and LVS (5631 um2, against 5718.5 um2 as
 built) in ``taskset -c 6,7 signoff run signoff/ddlp.toml --only drawn -j 2``.
@@ -130,12 +137,11 @@ T_D and td_shift barely move. The edges are about 20% slower and stay under
 coarse drivers went in (note on recentring the pair).
 
 The narrower stage meets path_ld_sigma in the row's own run (30 samples at
-tt) and the 6% supply limit at the three corners run, but it was not kept.
+tt) and the 6% supply limit at all five corners, but it was not kept.
 A change of the drawn pair needs every bench at every corner, which does not
 fit this build. Before it could go in it would still need:
 
-- the ddlp bench and trsup at ss_cold and ff_hot, and trsup at the
-  crossings;
+- the ddlp bench at ss_cold and ff_hot, and trsup at the crossings;
 - ddlp_powerup, dnl, macro, droop, droop_step, history and skew at every
   corner, because the first-stage blenders now see slower edges at 1.62 V;
 - a path run with more samples for the first stage's sigma.
