@@ -45,7 +45,7 @@ xc y plate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.8 um2 on the line's slow edge, threshold sigma about 3 mV
 xmp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc mid vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; keeps the output pull-up off while the rail ramps, against the large gate below
-xmn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak on purpose, 10-90% edge at least 1.1 T_D at every corner and supply. Its current sets the edge's time, so it gets area
+xmn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak on purpose, 10-90% edge at least T_D at every corner and supply (1.03 T_D at ss_hot and 1.98 V). Its current sets the edge's time, so it gets area
 xmp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; carries the rising edge, 25 um2
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; outweighs the load's coupling to the rail, which lifts y before the pull-down turns on
 .ends ddlp_out_buffer

@@ -25,7 +25,9 @@ Fixes
   hot and the cold corners by about 1%.
 - Buffer input stage of 6/12 um at L = 0.3 um, and an output stage of
   10/25 um at L = 1 um, 21 times the second cut's gate area. Its strength is
-  set by the slew rule (10-90% edge at least 1.1 T_D at ss_hot and 1.98 V)
+  set by the slew rule (10-90% edge at least T_D at ss_hot and 1.98 V, sized
+  for 1.1 T_D, and 1.03 T_D with the coarse drivers as load in the ddlp
+  bench of 2026-12-23)
   and by the first-stage blenders at 1.62 V, whose phases bend late when sd
   and ld rise slower than about 3 T_D. The mid-node MIM went from 4 x 4 to 5 x 5 um, because the larger
   output gate would otherwise let sd rise to 0.47 V at ff_hot during a 1 ns
