@@ -18,9 +18,20 @@ xlow_b sig_b vss vss vdd vdd sig_b_n sky130_fd_sc_hd__inv_1
 xenable_a sig_a_n enable_a pd_n vss vss vdd vdd enable_a sky130_fd_sc_hd__o21a_1
 xenable_b sig_b_n enable_b pd_n vss vss vdd vdd enable_b sky130_fd_sc_hd__o21a_1
 
+* FLUSH AT RELEASE
+* Both line inputs are held high while the rail comes up and fall together 1 to 2.5 ns after pd falls.
+* A falling input leaves the short line's stack nodes below vss for hundreds of ns, so without this a
+* line at rest since power-up is up to 37 ps slower than one that carried an early input edge alone.
+* The delay uses kit clock delay buffers because a dlygate4sd3 leaks about 0.6 uA at ss_hot.
+xflush_delay1 pd_n vss vss vdd vdd flush_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xflush_delay2 flush_delay1 vss vss vdd vdd flush_delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xflush_delay3 flush_delay2 vss vss vdd vdd flush_delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xflush_delay4 flush_delay3 vss vss vdd vdd flush_delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xflush pd_buffered flush_delay4 vss vss vdd vdd flush sky130_fd_sc_hd__nor2_1
+
 * INPUT GATES
-xgate_a sig_a enable_a in_a vdd vss ingate
-xgate_b sig_b enable_b in_b vdd vss ingate
+xgate_a sig_a enable_a flush in_a vdd vss ingate
+xgate_b sig_b enable_b flush in_b vdd vss ingate
 cwire_in_a in_a vss 5f   $ wire estimate, gate to line
 cwire_in_b in_b vss 5f   $ wire estimate, gate to line
 

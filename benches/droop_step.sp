@@ -14,7 +14,7 @@ rlocal local_raw local 0.5 ; rail resistance to the macro
 
 * SOURCE
 xdrive sig soc 0 edge_drive at=0.5n
-xgate sig soc in soc 0 ingate
+xgate sig soc 0 in soc 0 ingate
 
 * LINES AT CODES 0 AND 63
 vzero code_zero 0 0

@@ -27,7 +27,7 @@ vsig raw 0 pwl(0 0 0.6n 0 0.64n {vdd} {fall1} {vdd} {fall1 + 40p} 0 {rise2} 0 {r
 + {train_offset + 130.6n} {vdd} {train_offset + 130.64n} 0 {train_offset + 140.6n} 0 {train_offset + 140.64n} {vdd})
 rsig raw soft 200
 xbuffer soft 0 0 vdd vdd sig sky130_fd_sc_hd__buf_4
-xgate sig vdd in vdd 0 ingate
+xgate sig vdd 0 in vdd 0 ingate
 cwire_in in 0 5f ; wire estimate, gate to line
 
 * CODES

@@ -11,7 +11,7 @@ vsup vdd 0 {vdd}
 * INPUT GATE
 * The same gate and wire as in the macro, enabled.
 xdrive sig vdd 0 edge_drive at=0.5n
-xgate sig vdd in vdd 0 ingate
+xgate sig vdd 0 in vdd 0 ingate
 cwire_in in 0 5f ; wire estimate, gate to line
 
 * CODES
