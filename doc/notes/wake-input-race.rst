@@ -118,3 +118,5 @@ stage alone, and the pair's skew at the detector moved by 0.006 ps against
 the pair 20 ns later (0.063 ps at ss_cold, the largest of the three).
 
 The ff corners were run only in the CI run of commit c5d7583, which was stopped unfinished: no wrong decision in the race cases, and a first-pair error of 0.060 ps at ff_cold and 0.43 ps at ff_hot.
+
+Three attempts on the race, and the flush at release that was kept, are recorded in the attempt record "Input edge at release: attempts".
