@@ -187,7 +187,9 @@ while case < 6
     * first cycle, so only the levels after the pair are judged.
     if $kind = 2
       meas tran race_edge when v(sig_a) = $&half rise=1
-      meas tran race_entered max v(xdut.xmacro.in_a) from=$&release to=$&launch_from
+      * Read after the flush at release has ended and before sig_a falls
+      let probe = release + 5e-9
+      meas tran race_entered find v(xdut.xmacro.in_a) at=$&probe
       let race_ps = 1e12 * (race_edge - release)
       if race_entered > half
         echo "wake: sig_a rose $&race_ps ps after pd fell and entered line a"
