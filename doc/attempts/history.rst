@@ -31,3 +31,13 @@ Attempts
    0.247 LSB at tt and 0.418 LSB at ss_hot. With 2 um pairs in the second
    stage the same design read 0.273 LSB at tt, 0.365 LSB at ss_cold and
    0.448 LSB at ss_hot.
+
+Not tried yet
+-------------
+The node comparison in the attempt record on the input edge at release
+found that a falling input pushes the inner nodes of the short cells'
+three-NMOS stacks about 0.3 V below vss, and that they recover over hundreds
+of nanoseconds. The same nodes may carry part of the low-time dependence
+that this row measures. Holding them at vss while the cell's input is low
+(attempt 1 of that record, on the pair's schematic) was not run on the
+history bench, and it changes the drawn pair.
