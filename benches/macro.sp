@@ -170,13 +170,14 @@ let err_lsb = abs(dccb - dcca - 1e12 * skew_value / tr_ps)
 
 * OWN STEP OF THE LEADING PATH
 * From its second edge, before the search moves its code, to its last edge,
-* against the calibration copy's step.
-meas tran a_in_first when v(xdut.in_a) = $&half rise=2
-meas tran a_out_first when v(xdut.out_a) = $&half rise=2
+* against the calibration copy's step. Edges are counted from 15 ns, after
+* the flush at release has left the lines.
+meas tran a_in_first when v(xdut.in_a) = $&half rise=2 td=15n
+meas tran a_out_first when v(xdut.out_a) = $&half rise=2 td=15n
 meas tran a_in_last when v(xdut.in_a) = $&half rise=last
 meas tran a_out_last when v(xdut.out_a) = $&half rise=last
-meas tran b_in_first when v(xdut.in_b) = $&half rise=2
-meas tran b_out_first when v(xdut.out_b) = $&half rise=2
+meas tran b_in_first when v(xdut.in_b) = $&half rise=2 td=15n
+meas tran b_out_first when v(xdut.out_b) = $&half rise=2 td=15n
 meas tran b_in_last when v(xdut.in_b) = $&half rise=last
 meas tran b_out_last when v(xdut.out_b) = $&half rise=last
 meas tran a_code_first find code_vector_a at=$&a_in_first
