@@ -218,8 +218,8 @@ findings are open unless a row says otherwise.
    * - RV3-5
      - The enable latch can race an input edge that comes within a few hundred ps of pd falling.
      - low
-     - None. The enable itself resolves cleanly: at ss_hot an edge up to 71 ps after pd is held out, one at 121 ps lifts the enable to 0.48 V without reaching the line, and from 170 ps the edge enters (note on input edges at release). An edge that enters runs through its line alone and shifts that line's next edge.
-     - wake bench, sig_a rising about 100 and 300 ps after pd and the pair 8 ns after its fall (wake_input_race, 0 wrong): 0 at tt, 1 of 4 at ss_hot and at ss_cold (edge at 271 and 238 ps, sig_b leading by 20 ps), missed and pending. signoff sim at tt, ss_hot and ss_cold, 2026-12-23; 0 at ff_cold and ff_hot in the CI run of commit c5d7583.
+     - Flush at release (attempt record on the input edge at release), reviewed as RV5 below. Before it, the enable itself resolves cleanly: at ss_hot an edge up to 71 ps after pd is held out, one at 121 ps lifts the enable to 0.48 V without reaching the line, and from 170 ps the edge enters (note on input edges at release). An edge that enters runs through its line alone and shifts that line's next edge.
+     - wake bench, sig_a rising about 100 and 300 ps after pd and the pair 8 ns after its fall (wake_input_race, 0 wrong): before the flush 0 at tt, 1 of 4 at ss_hot and at ss_cold (edge at 271 and 238 ps, sig_b leading by 20 ps); with the flush 0 at all five corners (signoff sim, 2026-12-23), met. The review of the flush left findings open (RV5).
    * - RV3-6
      - The droop ramp (130 to 450 ns) ends before the flip at +150 ps at tt and ff_cold, so those decisions are made at a steady 1.62 V.
      - low
@@ -297,6 +297,74 @@ the coarse drivers records. Runs are at tt on the extracted pair on
      - low
      - The leg sizes of blend and blend_leg now default to zero, and the kit's model refuses a zero-width device, so a misspelt name stops the run.
      - One-device deck with w = 0 at tt: ngspice stops with "could not find a valid modelname".
+
+Findings on the flush at release
+--------------------------------
+
+The flush at release (attempt record on the input edge at release) changed
+the plan's input gates: both line inputs are held high while the rail comes
+up and fall together 1 to 2.5 ns after pd falls. One fresh reviewer got only
+the specification and the changed plan, after the flush had been simulated
+in its own clone and before it went into the product. It worked the cases by
+hand and ran one deck of the flush generator alone (kit cells and the two
+gates' flush devices, five corners). The failing cases below are the
+reviewer's; the figures in the last column are from our runs of
+2026-12-23 and 2026-12-24 on the extracted pair, or say that nothing was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result now
+   * - RV5-1
+     - An input edge after the flush has ended and before the first allowed pair (sig_a at 3.5 ns, high 10 ns, pair 8 ns after its fall, ss_hot) leaves its line 8 ns after a falling edge and the other line 19 ns after one, the same history mismatch as before.
+     - high
+     - None yet. The suggested fix holds both enables until the flush has ended and arms the inputs together.
+     - Not run. A scratch run of the flush at ss_hot with a lone edge 4.47 ns after pd gave -11.83 ps for a +20 ps pair, decided right (attempt record on the input edge at release). Open, own pending item review_rv5.
+   * - RV5-2
+     - The race is reduced, not removed: with sig_a 270 ps after release at ss_hot path a is still about 10 ps ahead, so a skew of a few ps is decided with the wrong sign.
+     - high
+     - None yet, as RV5-1.
+     - wake bench race cases at plus and minus 20 ps only (wake_input_race 0 at all five corners, signoff sim, 2026-12-23). Smaller skews not run. Open, review_rv5.
+   * - RV5-3
+     - One of the flush's two edges reaches the detector as a rising edge on both inputs while the rail comes up, and a half-resolved decision could pass the isolation ANDs to the controller if start follows pd within a clock.
+     - medium
+     - None. The pin table asks for one clock between pd and start, and the controller discards its first decision.
+     - wake bench: no detector output rises above half before the first pair in any case at the five corners (wake_held_input 0, signoff sim, 2026-12-23). A start inside the flush was not run. Open, review_rv5.
+   * - RV5-4
+     - The reviewer's deck put the flush's end at 3.0 ns after release at ss, -40 C, 1.62 V and 2.7 ns at ss_hot, longer than the plan's 1 to 2.5 ns, and its rise at 1.16 ns at ss and -40 C.
+     - medium
+     - The text now gives the reviewer's figures. No circuit change.
+     - wake bench with the flush, all five corners: wake 8.68 to 12.33 ns, first-pair error at most 0.152 ps (attempt record). Crossings not run with the flush.
+   * - RV5-5
+     - The flush's falling edge leaves each line input low for only 3 to 5 ns before a first pair at 6 ns, against the 8 ns low-time rule, and the first-pair check compares pairs at equal codes.
+     - medium
+     - None. Both lines carry the same falling edge, so the shift is common to both paths at equal codes.
+     - wake_first_pair at most 0.152 ps at the five corners (equal codes). Unequal codes not run. Open, review_rv5.
+   * - RV5-6
+     - A pd high pulse of 300 ps gives a runt flush of 0.58 V at ss and 1.62 V, near the flush devices' threshold, so gate mismatch could decide which line toggles.
+     - medium
+     - None. The pin table asks for pd high for at least 0.7 us.
+     - Not run. Open, review_rv5.
+   * - RV5-7
+     - Every falling line-input edge now passes the 6 um series PMOS, so its mismatch adds to the offset.
+     - low
+     - None. Only the falling edge passes it, and rising edges carry the code.
+     - path bench, 30 samples at tt, with the flush: gate sigma 0.47 ps (limit 1), IS1 3.02 and 3.41 ps, IS2 1.50 and 1.72 ps, out 0.74 ps, ld 5.09 ps (signoff sim, 2026-12-24). offset row: CI run (README).
+   * - RV5-8
+     - pd rising during the flush and falling again within one chain delay shortens or drops the second flush.
+     - low
+     - None, as RV5-6.
+     - Not run. Open, review_rv5.
+   * - RV5-9
+     - The flush cells draw about 18 nA from vdd at ff, 125 C, 1.98 V with pd low.
+     - low
+     - None. The current does not pass the header, and the off-current row is judged with pd high.
+     - leak bench with the flush: 2.169 uA at ff_hot against 2.164 uA before (row pd_current, at most 5 uA, signoff sim, 2026-12-23).
 
 Not reviewed
 ------------
