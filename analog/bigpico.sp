@@ -19,7 +19,7 @@ xenable_a sig_a_n enable_a pd_n vss vss vdd vdd enable_a sky130_fd_sc_hd__o21a_1
 xenable_b sig_b_n enable_b pd_n vss vss vdd vdd enable_b sky130_fd_sc_hd__o21a_1
 
 * FLUSH AT RELEASE
-* Both line inputs are held high while the rail comes up and fall together 1 to 2.5 ns after pd falls.
+* Both line inputs are held high while the rail comes up and fall together 1 to 3 ns after pd falls.
 * A falling input leaves the short line's stack nodes below vss for hundreds of ns, so without this a
 * line at rest since power-up is up to 37 ps slower than one that carried an early input edge alone.
 * The delay uses kit clock delay buffers because a dlygate4sd3 leaks about 0.6 uA at ss_hot.

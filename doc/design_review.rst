@@ -303,7 +303,7 @@ Findings on the flush at release
 
 The flush at release (attempt record on the input edge at release) changed
 the plan's input gates: both line inputs are held high while the rail comes
-up and fall together 1 to 2.5 ns after pd falls. One fresh reviewer got only
+up and fall together 1 to 3 ns after pd falls. One fresh reviewer got only
 the specification and the changed plan, after the flush had been simulated
 in its own clone and before it went into the product. It worked the cases by
 hand and ran one deck of the flush generator alone (kit cells and the two

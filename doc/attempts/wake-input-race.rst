@@ -109,7 +109,7 @@ Attempts
    Not kept, because the change is inside the drawn pair. It needs a new
    layout and a run of every bench at every corner.
 2. Flush at release. Both line inputs are held high from pd's fall while the
-   rail comes up and fall together about 1 to 2.5 ns later, so both lines
+   rail comes up and fall together about 1 to 3 ns later, so both lines
    carry one falling edge before the first allowed pair. A kit nor2 of pd and
    pd_n delayed by four clkdlybuf4s50 cells drives a new flush input of both
    input gates. The gate became an AND-OR: a 1 um NMOS from y_n to vss, and a
