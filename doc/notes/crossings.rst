@@ -98,34 +98,40 @@ extracted one.
      - 5.67 to 5.73 ps
      - 1.22%
      - 0.24 LSB
-     - 0.93 LSB at +150 ps; -150 ps no result
+     - 0.93 LSB at both
      - 1.54%
    * - fs, 1.80 V, 27 C
      - 6.29 to 6.59 ps
      - 4.66%
      - 0.25 LSB
-     - no result
-     - no result
+     - 0.89 LSB at both
+     - 1.07%
    * - ss, low MIM and resistance, 1.62 V, 125 C
      - 7.80 to 8.30 ps
      - 6.25%, missed
      - 0.15 LSB
-     - 1.00 LSB at +150 ps; -150 ps no result
+     - 1.00 LSB at both
      - 0.22%
    * - ff, high MIM and resistance, 1.98 V, -40 C
      - 4.72 to 4.82 ps
      - 2.20%
      - 0.48 LSB
-     - no result
-     - no result
+     - 0.67 LSB at both
+     - 0.87%
 
 The macro runs took 15 to 25 minutes each on four shared cores. Those at sf
 and -150 ps and at fs ended without a result while they ran at low priority
 beside the final CI run (their logs stop inside the transient), and the runs
 still going at ff with high passives and at ss with low passives (-150 ps)
-were ended to free the machine for that CI run. Every macro figure that was
-read meets the row, the worst being 1.00 LSB. The signoff verdict of this
-configuration was not reached.
+were ended to free the machine for that CI run. The six missing runs were
+made on 2026-12-24 with ``signoff sim signoff/crossings.toml macro --corner
+fs,ff_cold_large_passives`` and ``--corner sf,ss_hot_small_passives --at
+skew=-1.5e-10``, two cores each, 12 to 25 minutes a run, on the same circuit
+before the flush at release went in. Every macro point now has a result, and
+every one meets the row, the worst being 1.00 LSB at ss with low passives.
+The signoff verdict of this configuration was not reached in one run, and
+the DNL column predates the dnl bench's tighter tolerance (note on bench
+tolerance), so it was read at the default tolerance.
 
 The T_R shift at ss with low passives is still missed, at 6.25% against 6%
 (6.51% before the coarse drivers). T_R falls steadily with supply there, from
@@ -133,5 +139,7 @@ The T_R shift at ss with low passives is still missed, at 6.25% against 6%
 one as the supply rises. ss_hot with nominal passives reads 5.11% the same
 way. A retuned balance (the short cell's pull-up) would trade this crossing
 against the cold crossings, where T_R rises from 1.62 to 1.80 V, and needs a new
-layout and a run at every corner. It was not tried in this build, and the
-item stays pending with its figure.
+layout and a run at every corner. Three such trims are recorded in the
+attempt record on T_R's supply shift. The long cell's pull-up at 40 um meets
+6% at this crossing and at the five corners, but it moves T_D by about 10%
+and was not built, so the item stays pending with its figure.
