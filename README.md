@@ -99,7 +99,9 @@ plain buffer line moves 24 to 42% across the same supply range where T_R moves a
 
 The first edge pair after `pd` falls must leave at least 6 ns after `pd` falls, and each input must have been
 low for at least 8 ns before its rising edge. An input that is high when `pd` falls is kept out of its line
-until it falls, so the pair after that fall is the first one decided. The controller discards the first
+until it falls, so the pair after that fall is the first one decided. At release both line inputs are
+flushed: they are held high while the gated rail comes up and fall together 1 to 3 ns after `pd` falls, so both
+lines have carried the same edge before the first pair. The controller discards the first
 decision after `start`, and a search that reaches code 63 without a flip reads as over range (62 T_R each way,
 at least 186 ps).
 
@@ -149,9 +151,13 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 - T_D's sigma (1.44%) and the long line's (4.97 ps) stay over their budgets of 1% and 4 ps.
 - T_I is 3.27 ns at tt against 2.5 ns, set by the pair's short line and the first stage's node.
 - At the crossings (`make crossings`, outside CI) T_R shifts by 6.25% at ss with low passives, 1.62 to 1.98 V
-  and 125 C, against 6%. The macro has no result at some crossings (design note on the crossings).
-- With the other path running, a path's delay is 0.9 to 3.1 LSB longer than with it idle, through the shared
-  gated rail, and up to 1.07 LSB of that moves with skew (note on rail sharing).
-- An input edge 170 to 300 ps after `pd` falls can enter its line alone, and the pair after it can then be
-  decided wrongly at 20 ps of skew at the slow corners (note on input edges at release).
+  and 125 C, against 6%. The macro meets its row at all six crossings (design note on the crossings).
+- With the other path running, a path's delay is about 2 to 3 LSB longer than with it idle, through the
+  header's main stage that both paths share. Splitting that stage between the lines brought it to 0.23 LSB at
+  tt and 0.29 at ff_cold, and is not built (attempt record on rail sharing).
+- An input edge after the enable is set and before the first allowed pair still enters its line alone. Since
+  the flush the pair after it is decided right at 20 ps of skew at every corner, but about 10 ps of the shift
+  is left at ss_hot, and an edge after the flush has ended is not covered (design review, findings RV5).
+- At the crossings the long cell's pull-up at 40 um would meet the T_R shift everywhere it was run, and it is
+  not built (attempt record on T_R's supply shift).
 - Only rising edges carry the code; falling edges follow the later input of each blender.
