@@ -28,3 +28,15 @@ pull-ups the enabled late legs held it at vdd. Restoring a hold on the late
 legs costs the power that attempt 2 showed, and a keeper on the node would
 fight the early legs at every code. Neither was tried in this build, and the
 code-63 row stays open with 4.30 ps.
+
+Met with the flush at release
+-----------------------------
+With the flush at release in the input gates (attempt record on the input
+edge at release), the path bench read 3.41 ps at code 63 and 3.02 ps at
+code 0 (``signoff sim signoff/bigpico.toml path --corner tt --samples 30``,
+2026-12-24, and the same figures in the clean-clone CI run of commit
+c9c650a). The blenders did not change, and the gate's falling edge now
+passes a series PMOS, which changes the state the lines are in when each
+sample's edges arrive. With 30 samples a sigma is known to about 13%, so the
+row is met with 0.09 ps of margin, not by design, and the pending row is
+removed.

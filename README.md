@@ -74,8 +74,8 @@ The project's own rows:
 | wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.43 ps (CI, all five corners) | ff_hot | met |
 | rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle | at most 0.25 LSB | 3.07 at ff_cold, 2.61 at tt, 2.11 at ss_hot (sim) | ff_cold | missed, pending |
 | blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.038 and 0.078 step (sim, all five corners) | ff_cold | met |
-| path sigmas under mismatch (input gate, sd, IS1 at code 0, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 2, 2, 1.5 ps | 0.49, 2.82, 3.19, 1.65, 1.82, 0.77 ps (sim) | tt | met |
-| path sigmas under mismatch (ld, T_D, IS1 at code 63) | 4 ps, 1%, 3.5 ps | 4.97 ps, 1.44%, 4.23 ps (sim) | tt | missed, pending |
+| path sigmas under mismatch (input gate, sd, IS1 at codes 0 and 63, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 3.5, 2, 2, 1.5 ps | 0.47, 3.30, 3.02, 3.41, 1.50, 1.72, 0.74 ps (CI) | tt | met |
+| path sigmas under mismatch (ld, T_D) | 4 ps, 1% | 5.09 ps, 1.42% (CI) | tt | missed, pending |
 | path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt (sim), 5.21 ns at ss_hot (0d3190b) | ss_hot | missed, pending |
 
 The drawn pair alone (`signoff run signoff/ddlp.toml`, 2026-12-23) ends SIGNOFF PASS: DRC clean in KLayout and
@@ -146,9 +146,9 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 - The first edge after a long idle comes out late, by about 20 ps at ss_cold before the coarse drivers, from the
   inner nodes of the short line's first stack (design note on history). Both paths share it, and the controller
   discards the first decision after `start`.
-- The first stage's sigma is 4.23 ps at code 63 against 3.5 ps, since its node floats between the two inputs'
-  edges when no leg is enabled on the early one. At code 0 it is 3.19 ps.
-- T_D's sigma (1.44%) and the long line's (4.97 ps) stay over their budgets of 1% and 4 ps.
+- The first stage's sigma at code 63 is 3.41 ps against 3.5 ps, met by 0.09 ps on 30 samples. Its node floats
+  between the two inputs' edges when no leg is enabled on the early one.
+- T_D's sigma (1.42%) and the long line's (5.09 ps) stay over their budgets of 1% and 4 ps.
 - T_I is 3.27 ns at tt against 2.5 ns, set by the pair's short line and the first stage's node.
 - At the crossings (`make crossings`, outside CI) T_R shifts by 6.25% at ss with low passives, 1.62 to 1.98 V
   and 125 C, against 6%. The macro meets its row at all six crossings (design note on the crossings).
