@@ -30,53 +30,54 @@ analog part down between samples.
 
 ## Results
 
-The circuit here is that of commit 65e3c23; later commits changed benches, time-outs and documents. Its
-own clean-clone CI run (commit c5d7583, `.ci/run` with an empty HOME, 2026-12-23) was stopped unfinished after
-about 95 minutes, on a machine slower than the one of earlier runs. In it the dnl runs at tt and ff_cold passed their
-40-minute time-out, so the time-outs were raised afterwards. Figures marked (CI) are read from that run's
-folders. Figures marked (sim) are from `signoff sim signoff/bigpico.toml BENCH --corner C` on the same circuit,
-and the rest, marked (0d3190b), from the finished CI run of commit 0d3190b, whose blenders' restore pairs and
-second stage differed (design notes on the restore pair and on blender mismatch). The drawn pair is extracted
-(capacitance) in both paths of every bench, and the other blocks are simulated from their schematics. The first
-circuit's column is the schematic CI run of 2026-12-22. Nothing here is from the model, which is not built yet.
-Open rows stand in `signoff/pending`.
+Figures marked (CI) are from the clean-clone CI run of commit c9c650a (`.ci/run` with an empty HOME, 8 cores,
+2026-12-24), read from its report and run folders. That run ended SIGNOFF FAIL on `signoff/bigpico.toml` for one
+reason only: the pending list still held path_is1_sigma_full, which the run met. The row was then removed
+(commit c593fcc), and the whole CI run was not repeated on that commit. Every other failure of that run is a row
+of the pending list. Figures marked (sim) are from `signoff sim signoff/bigpico.toml BENCH --corner C`. The drawn
+pair is extracted (capacitance) in both paths of every bench, and the other blocks are simulated from their
+schematics. The first circuit's column is the schematic CI run of 2026-12-22. Nothing here is from the model,
+which is not built yet.
 
 | row | limit | first circuit, schematic | now, extracted pair | worst corner | margin | status |
 |---|---|---|---|---|---|---|
 | tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.57 to 8.57 ps (CI) | ss_hot, 1.62 V | 1.43 ps | met |
 | tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.04% (CI) | ss_hot | 0.96 | met |
 | tr_supply_stretch | at most 3% | 5.67% | 5.04% (CI) | ss_hot | | stretch, missed |
-| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.50 LSB at ff_cold (sim), 0.35 ff_hot, 0.23 ss_cold, 0.18 ss_hot (CI); tt 0.23 (CI of 88255b9) | ff_cold | 0.20 | met |
-| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 16.8 ps (CI, 30 run logs, offset bench reading later pairs) | tt | 23.2 ps | met |
-| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.35 ns (CI, all five corners) | ss_hot | 7.65 ns | met |
+| dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.41 LSB (CI; 0.23 tt, 0.35 ss_cold, 0.33 ff_cold, 0.18 ff_hot) | ss_hot | 0.29 | met |
+| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 22.6 ps (CI) | tt | 17.4 ps | met |
+| wake: release to the first correct decision | at most 20 ns | 14.4 ns | 12.33 ns (CI, all five corners) | ss_hot | 7.67 ns | met |
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.474 mW (CI) | tt | 0.126 mW | met |
-| pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.16 uA (CI) | ff_hot | 2.84 uA | met |
-| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.89 LSB (CI) | tt | 2.11 | met |
-| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.21 LSB (CI, all five corners) | ff_cold | 1.79 | met |
+| pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.17 uA (CI) | ff_hot | 2.83 uA | met |
+| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.87 LSB (CI) | tt | 2.13 | met |
+| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.23 LSB (CI, all five corners) | ff_cold | 1.77 | met |
 | model_tr, ctrl_bench, ctrl_reset, flow_slack, flow_violations | | not built | not built | | | pending |
-| bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.0 to 42.0% (0d3190b) | | | for the datasheet |
+| bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.0 to 42.0% (CI) | | | for the datasheet |
 
 The project's own rows:
 
 | row | limit | now, extracted pair | worst corner | status |
 |---|---|---|---|---|
 | tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.57 to 8.57 ps (CI) | ss_hot | met |
-| td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% (0d3190b); 1.40% at tt (sim) | ss_hot | met |
+| td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% (CI; 1.40% at tt) | ss_hot | met |
 | decision_margin: latch update to clk fall | at least 2 ns | 3.01 ns (CI, all five corners) | ss_hot | met |
-| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.45% at ss_cold, at most 1.23% elsewhere (CI, all five corners) | ss_cold | missed, pending |
-| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.89 LSB at tt, 0.14 at ss_hot, +150 ps (CI; -150 ps not read) | tt | met where read |
-| droop_step: 1 ns supply step during an edge's flight | at most 6% | 37.4% (CI) | ss_cold | missed, pending |
-| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 at ss_hot, 0.31 at ss_cold, 0.25 at tt (sim) | ss_hot | missed, pending |
-| step_history: first edge after a code step made 9 ns ahead, against the next edge at that code | at most 0.25 LSB | at most 0.011 LSB at all five corners (sim) | ss_cold, ff_hot | met |
-| header_inrush: peak current at release | at most 30 mA | 22.0 mA (0d3190b) | ff_cold | met |
+| function_lowtime: sig_a falling at 12 ns | at most 3 LSB | 0.57 LSB (CI) | ss_hot | met |
+| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.74% at ss_cold, at most 1.07% elsewhere (CI) | ss_cold | missed, pending |
+| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.87 LSB at tt, 0.15 at ss_hot, both skews (CI) | tt | met |
+| droop_step: 1 ns supply step during an edge's flight | at most 6% | 24.3 to 37.5% (CI) | ss_cold | missed, pending |
+| history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.42 LSB (CI; 0.15 at the best corner) | ss_hot | missed, pending |
+| step_history: first edge after a code step made 9 ns ahead | at most 0.25 LSB | 0.011 LSB (CI, all five corners) | ss_cold | met |
+| header_inrush, rail_wake, rail_droop, header_leak | 30 mA, 8 ns, 1%, 2.5 uA | 22.0 mA, 4.55 ns, 0.45%, 0.16 uA (CI) | ff_cold, ss_hot, ff_cold, ff_hot | met |
 | wake_held_input: wrong decisions with an input held at release | 0 | 0 (CI, all five corners) | | met |
-| wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it | 0 | 0 at tt, ff_cold and ff_hot, 1 at ss_hot and ss_cold (CI) | ss_hot, ss_cold | missed, pending |
-| wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.43 ps (CI, all five corners) | ff_hot | met |
-| rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle | at most 0.25 LSB | 3.07 at ff_cold, 2.61 at tt, 2.11 at ss_hot (sim) | ff_cold | missed, pending |
-| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.038 and 0.078 step (sim, all five corners) | ff_cold | met |
+| wake_input_race: sig_a rising 100 and 300 ps after pd falls, wrong decisions on the pair after it | 0 | 0 (CI, all five corners, with the flush at release) | | met |
+| wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.15 ps (CI, all five corners) | ff_cold | met |
+| rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle | at most 0.25 LSB | 2.35 to 2.38 LSB (CI, tt, ss_hot, ff_cold) | tt | missed, pending |
+| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.038 and 0.078 step (CI, all five corners) | ff_cold | met |
+| pdet_hold, pdet_decide, pdet_offset, pdet_powerup | 0, 1 ns, 2 ps, 0.5 V | 0, 0.87 ns, 0.024 ps, 0.36 V (CI) | ss_hot, ss_cold | met |
+| powerup_sd, powerup_ld | at most 0.4 V | 0.376 and 0.374 V (CI) | ff_hot | met |
 | path sigmas under mismatch (input gate, sd, IS1 at codes 0 and 63, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 3.5, 2, 2, 1.5 ps | 0.47, 3.30, 3.02, 3.41, 1.50, 1.72, 0.74 ps (CI) | tt | met |
 | path sigmas under mismatch (ld, T_D) | 4 ps, 1% | 5.09 ps, 1.42% (CI) | tt | missed, pending |
-| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt (sim), 5.21 ns at ss_hot (0d3190b) | ss_hot | missed, pending |
+| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt, 5.15 ns at ss_hot (CI) | ss_hot | missed, pending |
 
 The drawn pair alone (`signoff run signoff/ddlp.toml`, 2026-12-23) ends SIGNOFF PASS: DRC clean in KLayout and
 Magic, LVS matched, T_D shift 1.40% (tt), 3.95% (ss_hot) and 1.82% (ff_cold) against 5%, and its planted layout
