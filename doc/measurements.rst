@@ -169,3 +169,74 @@ so this machine ran about twice slower. The time-outs in
 processor time (offset about twice, the skew bench at three corners, the
 wake and history cases) to take the whole run past the 60-minute aim. This
 was not measured.
+
+Clean-clone CI run of commit c9c650a
+------------------------------------
+``.ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else
+running, 2026-12-24: 72.6 minutes of wall time, of which 72.2 in the sign-off
+of ``signoff/bigpico.toml``. It ended SIGNOFF FAIL there on one item, the
+pending row of path_is1_sigma_full, which the run met; ``make test`` then
+stopped, so ``signoff/ddlp.toml`` ran separately in the same clone afterwards
+(DRC, LVS and its row, a few minutes). The project's CI run of commit db09635
+took 88 minutes (5259 s). Both are over the 60-minute aim. Run times below
+are from deck written to last log line, with all eight cores busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes each
+     - processor minutes
+   * - macro
+     - 11
+     - 11.0 to 21.2
+     - 169
+   * - offset
+     - 30
+     - 3.4 to 4.0
+     - 107
+   * - dnl (trtol 1, steps of up to 0.5 ns)
+     - 5
+     - 15.0 to 17.0
+     - 79
+   * - droop (macro deck)
+     - 4
+     - 9.9 to 15.0
+     - 49
+   * - wake
+     - 5
+     - 6.6 to 7.2
+     - 35
+   * - blend
+     - 15
+     - 1.8 to 2.6
+     - 31
+   * - skew (trtol 1, steps of up to 0.5 ns)
+     - 3
+     - 8.9 to 9.9
+     - 28
+   * - history
+     - 5
+     - 5.1 to 5.5
+     - 26
+   * - trsup
+     - 5
+     - 2.7 to 2.8
+     - 14
+   * - path
+     - 35
+     - 0.3 to 0.5
+     - 13
+   * - droop_step
+     - 5
+     - 1.9 to 2.4
+     - 10
+   * - pdet, power, hdr, ddlp, leak, bufline, cells, ddlp_powerup
+     - 32
+     - 0.1 to 4.7
+     - 15
+
+About 590 processor minutes in all. The macro and droop runs (the
+controller co-simulated over a linear search) and the 30 offset samples are
+two thirds of it, so the next cut of CI time has to come from those benches.
