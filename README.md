@@ -79,7 +79,7 @@ The project's own rows:
 | path sigmas under mismatch (ld, T_D) | 4 ps, 1% | 5.09 ps, 1.42% (CI) | tt | missed, pending |
 | path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt, 5.15 ns at ss_hot (CI) | ss_hot | missed, pending |
 
-The drawn pair alone (`signoff run signoff/ddlp.toml`, 2026-12-23) ends SIGNOFF PASS: DRC clean in KLayout and
+The drawn pair alone (`signoff run signoff/ddlp.toml` in the clone of that CI run, 2026-12-24) ends SIGNOFF PASS: DRC clean in KLayout and
 Magic, LVS matched, T_D shift 1.40% (tt), 3.95% (ss_hot) and 1.82% (ff_cold) against 5%, and its planted layout
 fault caught.
 
