@@ -204,7 +204,7 @@ findings are open unless a row says otherwise.
      - Only trsup and the calibration copy discard the late first edge after the operating point; the offset bench still reads it, and no bench times the first edge after a code step.
      - high
      - dnl runs one transient through all codes, each read 8 ns after its code step, as the search uses them; only its first cycle follows the operating point and it is not read. The offset bench runs its bisection in one transient of ten pairs 20 ns apart and reads every pair but the first. The history bench times the first edge after code steps made 9 ns ahead (0 to 63, 63 to 0, 63 to 7, 0 to 31, 7 to 8, 31 to 32) against the next edge at the same code, held by the step_history row (note on the first edge after the operating point).
-     - dnl row (README). offset row 16.8 ps abs(mean) + 3 sigma over 30 samples at tt (new bench, read from the 30 run logs of the CI run of commit c5d7583, which did not finish, sample sigma). step_history at most 0.011 LSB at all five corners (0.005 at tt and 0.007 at ss_hot from ``signoff sim`` of the new bench, 0.011 at ss_cold, 0.002 at ff_cold and 0.011 at ff_hot from ``signoff sim`` of commit c5d7583's benches, extracted pair, 2026-12-23).
+     - dnl row (README). offset row 16.8 ps abs(mean) + 3 sigma over 30 samples at tt (new bench, read from the 30 run logs of the CI run of commit c5d7583, which did not finish, sample sigma); 22.6 ps in the clean-clone CI run of commit c9c650a, with the flush at release. step_history at most 0.011 LSB at all five corners (0.005 at tt and 0.007 at ss_hot from ``signoff sim`` of the new bench, 0.011 at ss_cold, 0.002 at ff_cold and 0.011 at ff_hot from ``signoff sim`` of commit c5d7583's benches, extracted pair, 2026-12-23).
    * - RV3-3
      - The gain figure mixes in IS1's phase error at the end code (up to 3 to 4%), and T_D's 1% sigma alone gives 1.4% between a path and the copy.
      - medium

@@ -85,6 +85,12 @@ are compared.
      - -1.84 ps
      - 5.00 ps
      - 16.8 ps (sample sigma, computed from the logs)
+   * - new bench with the flush at release in the input gates, clean-clone
+       CI run of commit c9c650a, judged by signoff
+     - 30
+     - -1.48 ps
+     - 7.03 ps
+     - 22.6 ps
 
 The new bench meets the offset row on the samples that ran, with a margin
 of 22.7 ps to the specification's 40 ps, and on all 30 samples of the CI
