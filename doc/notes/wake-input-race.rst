@@ -99,11 +99,10 @@ a. This is the shift that the held-input note found for a line that carried a
 falling edge alone 8 ns before the pair. The same edge at tt, and the edges
 that were held out, were decided correctly.
 
-Nothing in the circuit was changed. An edge on one input within the first
-6 ns is outside the first-pair rule of the pin table only if a single edge
-counts as a pair, so we list the row as missed in the pending list. The
-controller's own sequence (start one clock after pd, first decision discarded)
-does not read that pair, but the wake row counts from release.
+The circuit was first left as it was and the row listed as missed. The flush
+at release was then added (attempt record on the input edge at release), and
+race_errors is 0 at all five corners in the clean-clone CI run of commit
+c9c650a. The figures above are from before the flush.
 
 First pair during the main stage's turn-on
 ------------------------------------------
