@@ -8,7 +8,7 @@ Bigpico DNL over the 64 fine codes of both paths
 .csparam half={vdd/2}
 .csparam period=20n
 
-* At the default truncation tolerance single steps moved by up to 2 ps and
+* At the default truncation tolerance single steps moved by up to 2.2 ps and
 * dnl_lsb by 0.3 LSB at ff_cold.
 .options trtol=1
 

@@ -7,7 +7,7 @@ Bigpico rail sharing, one path's delay against the other path's skew on the gate
 .param step=0 reference=1 code_a=0 code_b=0
 .csparam half={vdd/2}
 
-* Tolerance as in the dnl bench, whose single steps moved by up to 2 ps at the
+* Tolerance as in the dnl bench, whose single steps moved by up to 2.2 ps at the
 * default truncation tolerance.
 .options trtol=1
 
