@@ -62,6 +62,8 @@ set main_on = 0
 set launch_after = 0
 set pair_droop = 0
 set pair_error = 0
+set flush_rise = 1
+set flush_end = 0
 
 * CASES
 * The plain case, sig_a held until the rail is coming up and until it is up,
@@ -142,10 +144,10 @@ while case < 6
       end
     end
 
-    * HEADER STAGES
+    * HEADER STAGES AND FLUSH
     * Main stage's gate against the first pair's launch, the rail's dip while
-    * that pair is in the lines, and that pair's skew at the detector against
-    * the second pair's
+    * that pair is in the lines, that pair's skew at the detector against
+    * the second pair's, and the flush's edges at line input a
     if $kind = 0
       let second_from = $pair_value + 19e-9
       meas tran launch_a when v(sig_a) = $&half rise=1
@@ -159,6 +161,16 @@ while case < 6
       echo "wake: path a less path b, first pair $&first_ps ps, second pair $&second_ps ps, at skew $skew_value s"
       if error > $pair_error
         set pair_error = $&error
+      end
+      meas tran flush_high when v(xdut.xmacro.in_a) = $&half rise=1
+      meas tran flush_low when v(xdut.xmacro.in_a) = $&half fall=1
+      let high_after = flush_high - release
+      let low_after = flush_low - release
+      if high_after < $flush_rise
+        set flush_rise = $&high_after
+      end
+      if low_after > $flush_end
+        set flush_end = $&low_after
       end
       meas tran gate_half when v(xdut.xmacro.xheader.gate) = $&half fall=1
       meas tran gate_low when v(xdut.xmacro.xheader.gate) = $&tenth fall=1
@@ -244,5 +256,7 @@ let main_on_ns = $main_on * 1e9
 let launch_ns = $launch_after * 1e9
 let pair_droop_pct = $pair_droop
 let pair_error_ps = $pair_error
-print main_half_ns main_on_ns launch_ns pair_droop_pct pair_error_ps
+let flush_rise_ns = $flush_rise * 1e9
+let flush_end_ns = $flush_end * 1e9
+print main_half_ns main_on_ns launch_ns pair_droop_pct pair_error_ps flush_rise_ns flush_end_ns
 .endc
