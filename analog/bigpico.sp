@@ -22,12 +22,13 @@ xenable_b sig_b_n enable_b pd_n vss vss vdd vdd enable_b sky130_fd_sc_hd__o21a_1
 * Both line inputs are held high while the rail comes up and fall together 1 to 3 ns after pd falls.
 * A falling input leaves the short line's stack nodes below vss for hundreds of ns, so without this a
 * line at rest since power-up is up to 37 ps slower than one that carried an early input edge alone.
+* The flush must end early in the rail's rise, so that its pulse dies in the lines and never reaches
+* the detector. With a fourth delay cell it passes both lines at every corner.
 * The delay uses kit clock delay buffers because a dlygate4sd3 leaks about 0.6 uA at ss_hot.
 xflush_delay1 pd_n vss vss vdd vdd flush_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xflush_delay2 flush_delay1 vss vss vdd vdd flush_delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xflush_delay3 flush_delay2 vss vss vdd vdd flush_delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xflush_delay4 flush_delay3 vss vss vdd vdd flush_delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xflush pd_buffered flush_delay4 vss vss vdd vdd flush sky130_fd_sc_hd__nor2_1
+xflush pd_buffered flush_delay3 vss vss vdd vdd flush sky130_fd_sc_hd__nor2_1
 
 * INPUT GATES
 xgate_a sig_a enable_a flush in_a vdd vss ingate
