@@ -32,7 +32,7 @@ layout-plot: layout
 
 # MAIN JOB
 # The whole macro at the typical corner, measuring one skew.
-demo: rtl
+demo: rtl layout
 	signoff sim signoff/bigpico.toml macro --corner tt --at skew=$(SKEW)
 
 # TESTS
