@@ -19,7 +19,7 @@ xenable_a sig_a_n enable_a pd_n vss vss vdd vdd enable_a sky130_fd_sc_hd__o21a_1
 xenable_b sig_b_n enable_b pd_n vss vss vdd vdd enable_b sky130_fd_sc_hd__o21a_1
 
 * FLUSH AT RELEASE
-* Both line inputs are held high while the rail comes up and fall together 1 to 3 ns after pd falls.
+* Both line inputs are held high while the rail comes up and fall together 1.2 to 3.1 ns after pd falls.
 * A falling input leaves the short line's stack nodes below vss for hundreds of ns, so without this a
 * line at rest since power-up is up to 37 ps slower than one that carried an early input edge alone.
 * The flush must end early in the rail's rise, so that its pulse dies in the lines and never reaches

@@ -303,13 +303,14 @@ Findings on the flush at release
 
 The flush at release (attempt record on the input edge at release) changed
 the plan's input gates: both line inputs are held high while the rail comes
-up and fall together 1 to 3 ns after pd falls. One fresh reviewer got only
-the specification and the changed plan, after the flush had been simulated
-in its own clone and before it went into the product. It worked the cases by
-hand and ran one deck of the flush generator alone (kit cells and the two
-gates' flush devices, five corners). The failing cases below are the
-reviewer's; the figures in the last column are from our runs of
-2026-12-23 and 2026-12-24 on the extracted pair, or say that nothing was run.
+up and fall together soon after pd falls (pins in the README). One fresh
+reviewer got only the specification and the changed plan, after the flush had
+been simulated in its own clone and before it went into the product. It
+worked the cases by hand and ran one deck of the flush generator alone (kit
+cells and the two gates' flush devices, five corners). The failing cases
+RV5-1 to RV5-9 are the reviewer's; the figures in the last column are from
+our runs of 2026-12-23 and 2026-12-24 on the extracted pair, or say that
+nothing was run, except where a row names the CI run of commit 110db9d.
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +339,8 @@ reviewer's; the figures in the last column are from our runs of
    * - RV5-4
      - The reviewer's deck put the flush's end at 3.0 ns after release at ss, -40 C, 1.62 V and 2.7 ns at ss_hot, longer than the plan's 1 to 2.5 ns, and its rise at 1.16 ns at ss and -40 C.
      - medium
-     - The text now gives the reviewer's figures. No circuit change.
-     - wake bench with the flush, all five corners: wake 8.68 to 12.33 ns, first-pair error at most 0.152 ps (attempt record). Crossings not run with the flush.
+     - The README gives the wake bench's figures. No circuit change for this finding.
+     - wake bench, five corners, CI run of commit 110db9d: flush ends 1.23 to 3.07 ns after pd, wake 8.72 to 12.41 ns, first-pair error at most 0.271 ps. Crossings not run with the flush.
    * - RV5-5
      - The flush's falling edge leaves each line input low for only 3 to 5 ns before a first pair at 6 ns, against the 8 ns low-time rule, and the first-pair check compares pairs at equal codes.
      - medium
@@ -365,6 +366,11 @@ reviewer's; the figures in the last column are from our runs of
      - low
      - None. The current does not pass the header, and the off-current row is judged with pd high.
      - leak bench with the flush: 2.169 uA at ff_hot against 2.164 uA before (row pd_current, at most 5 uA, signoff sim, 2026-12-23).
+   * - RV5-10
+     - With extracted kit cells, four delay cells ended the flush 3.95 ns after pd at ss_cold, and its pulse swallowed the first pair.
+     - high
+     - Three delay cells.
+     - wake_pair_6ns at ss_cold: 11.77 ns, CI run of commit 110db9d.
 
 Not reviewed
 ------------

@@ -240,3 +240,81 @@ are from deck written to last log line, with all eight cores busy:
 About 590 processor minutes in all. The macro and droop runs (the
 controller co-simulated over a linear search) and the 30 offset samples are
 two thirds of it, so the next cut of CI time has to come from those benches.
+
+Clean-clone CI run of commit 110db9d
+------------------------------------
+``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-25: 177
+minutes of wall time (``/usr/bin/time``), of which 175 in the sign-off of
+``signoff/bigpico.toml``, and 1,391 processor minutes of user and system
+time. It ended SIGNOFF OPEN on ``signoff/bigpico.toml`` and SIGNOFF PASS on
+``signoff/ddlp.toml``. For about 11 of those minutes a copy of one dnl deck
+ran beside it as a ninth process. Run times below are from deck written
+to last log line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes each
+     - processor minutes
+   * - macro
+     - 11
+     - 25.3 to 50.1
+     - 392
+   * - offset
+     - 30
+     - 7.5 to 10.3
+     - 259
+   * - dnl
+     - 5
+     - 33.5 to 40.9
+     - 186
+   * - droop (macro deck)
+     - 4
+     - 24.4 to 35.5
+     - 123
+   * - blend
+     - 15
+     - 4.7 to 7.0
+     - 82
+   * - wake
+     - 5
+     - 14.5 to 17.3
+     - 78
+   * - history
+     - 5
+     - 13.2 to 15.1
+     - 72
+   * - skew
+     - 3
+     - 20.0 to 23.1
+     - 65
+   * - trsup
+     - 5
+     - 8.2 to 10.4
+     - 48
+   * - path
+     - 35
+     - 0.7 to 1.3
+     - 33
+   * - droop_step
+     - 5
+     - 5.3 to 6.2
+     - 29
+   * - power, pdet, hdr, ddlp, bufline, leak, cells, ddlp_powerup, fault
+     - 33
+     - 0.1 to 10.7
+     - 30
+
+This machine ran every bench 2.2 to 3.4 times slower than the one that timed
+commit c9c650a: the benches that hold the macro (macro, droop, offset, dnl,
+wake, skew) 2.2 to 2.5 times, and those without its kit cells (blend, path,
+history, droop_step, trsup) 2.5 to 3.4 times. The same machine, on its own, timed
+both circuits with ``signoff sim signoff/bigpico.toml BENCH --corner tt``
+side by side: the macro bench at +150 ps took 22.5 minutes with the kit
+cells extracted and the three-cell flush against 21.9 minutes before
+(2.6% more), and the power bench 7.98 against 7.77 minutes (2.7% more). Both
+include the kit cells' extraction, about 10 seconds a call. We expect the
+whole run to grow by about 3% on the CI machine. This was not measured
+there.

@@ -11,7 +11,9 @@ decisions on the pair that follows 8 ns after such an edge falls. With the
 unchanged circuit it read 1 at ss_hot and 1 at ss_cold (the +20 ps run after
 the edge at about 250 ps) and 0 at tt.
 
-The flush of attempt 2 is kept. Every figure below is from 2026-12-23.
+The flush of attempt 2 is kept, now with three delay cells (design note on
+the flush pulse through the lines). Every figure below is from 2026-12-23,
+with four delay cells and the kit cells' plain netlists.
 
 Cause
 -----

@@ -132,6 +132,10 @@ every one meets the row, the worst being 1.00 LSB at ss with low passives.
 The signoff verdict of this configuration was not reached in one run, and
 the DNL column predates the dnl bench's tighter tolerance (note on bench
 tolerance), so it was read at the default tolerance.
+Every crossing run here had the macro's kit cells from the kit's plain
+netlists. The crossings were not run again with the kit cells extracted or
+with the flush's three delay cells (design note on the flush pulse through
+the lines).
 
 The T_R shift at ss with low passives is still missed, at 6.25% against 6%
 (6.51% before the coarse drivers). T_R falls steadily with supply there, from

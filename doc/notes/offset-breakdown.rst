@@ -101,4 +101,14 @@ What each step changed:
   early input. The last column is from ``signoff sim signoff/bigpico.toml
   path --corner tt``, 2026-12-23, which runs the 30 samples of the rows.
 
-The offset row itself is in the README.
+The offset row itself is in the README. In the clean-clone CI run of commit
+110db9d, the first with the macro's kit cells extracted from the kit's
+layout, it read 30.6 ps (mean -0.31 ps, sigma 10.1 ps, samples from -23.7 to
++26.1 ps), against 22.6 ps in the CI run of commit c9c650a. Every change to
+the netlist draws new samples. The deck of that run's sample 19 (seed 19)
+read -5.57 ps with the kit cells' plain netlists and four flush cells, +3.22
+ps with extracted cells and four, +14.36 ps with plain cells and three, and
++26.07 ps with extracted cells and three, the circuit as built (scratch runs
+of the same deck). We have not
+separated the kit cells' own share of the change from the new draw. The path
+sigmas of the same run moved by at most 0.03 ps.

@@ -37,3 +37,9 @@ ends 1.23 to 3.07 ns after pd falls over the five corners, within 0.15 ns of
 the four plain cells, and its pulse dies in the lines at every corner. At
 ss_cold a first pair 4.5 ns after pd was decided right. The project's row
 wake_pair_6ns keeps the plain case at ss_cold.
+
+In the clean-clone CI run of commit 110db9d the wake bench read the flush's
+rise at 0.64 to 1.44 ns and its end at 1.23 to 3.07 ns after pd over the five
+corners, wake 8.72 to 12.41 ns with the first pair 5.97 to 6.01 ns after pd,
+wake_pair_6ns 11.77 ns, no early or wrong decision, and a first-pair error of
+at most 0.271 ps. The earliest first pair stays at 6 ns after pd.
