@@ -8,6 +8,9 @@ leading path one step per clock until the decision flips. The result is
 
     T_M = t(sig_a) - t(sig_b) = (DCCB - DCCA) x T_R
 
+A code difference converts to picoseconds only with the T_R of that chip at its temperature. T_R ranges from
+4.57 to 8.57 ps over process, temperature and supply (results below), and the macro does not measure it itself.
+
 The step is T_R = T_D/64. T_D is the difference between the two lines of a differential delay line pair (DDLP):
 a long line of low-threshold cells and a short line of standard-threshold cells, sized so that both move by the
 same amount when the supply moves. The pair is drawn (`layout/ddlp.py`), and its extracted netlist sits in both
@@ -43,7 +46,7 @@ run of 2026-12-22. Nothing here is from the model, which is not built yet.
 | tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.04% (CI) | ss_hot | 0.96 | met |
 | tr_supply_stretch | at most 3% | 5.67% | 5.04% (CI) | ss_hot | | stretch, missed |
 | dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.41 LSB (CI; 0.32 tt, 0.26 ss_cold, 0.20 ff_cold, 0.15 ff_hot) | ss_hot | 0.29 | met |
-| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 30.6 ps (CI) | tt | 9.4 ps | met |
+| offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 30.6 ps (CI) | tt; other corners not run | 9.4 ps | met |
 | wake: release to the first correct decision, first pair 6 ns after pd falls | at most 20 ns | 14.4 ns | 12.41 ns (CI, all five corners) | ss_hot | 7.59 ns | met |
 | power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.475 mW (CI) | tt | 0.125 mW | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.17 uA (CI) | ff_hot | 2.83 uA | met |
