@@ -108,7 +108,7 @@ layout, it read 30.6 ps (mean -0.31 ps, sigma 10.1 ps, samples from -23.7 to
 the netlist draws new samples. The deck of that run's sample 19 (seed 19)
 read -5.57 ps with the kit cells' plain netlists and four flush cells, +3.22
 ps with extracted cells and four, +14.36 ps with plain cells and three, and
-+26.07 ps with extracted cells and three, the circuit as built (scratch runs
-of the same deck). We have not
-separated the kit cells' own share of the change from the new draw. The path
-sigmas of the same run moved by at most 0.03 ps.
++26.07 ps with extracted cells and three, the circuit as built (scratch
+ngspice runs of the same deck, drawn pair extracted, other blocks from their
+schematics). We have not separated the kit cells' own share of the change
+from the new draw. The path sigmas of the same run moved by at most 0.03 ps.

@@ -7,7 +7,8 @@ The kit cells inside the macro were first simulated from the kit's plain
 netlists, which carry no junction areas and no wiring. Simulated from the
 kit's layout, extracted (capacitance), the flush's four clkdlybuf4s50_1 cells
 were about a third slower. In a scratch deck of the wake bench's plain case
-at ss_cold the flush then held both line inputs high until 3.95 ns after pd
+(drawn pair extracted, other blocks from their schematics) at ss_cold the
+flush then held both line inputs high until 3.95 ns after pd
 fell, against 2.92 ns with the plain netlists. Its pulse passed both lines,
 whose outputs rose together 7.31 ns after pd, and swallowed the first pair
 6.1 ns after pd. The same deck showed the pulse passing both lines at all
