@@ -38,22 +38,26 @@ cload_b b_first 0 2f   $ controller input
 .control
 save a_first b_first
 * The flip lies between low and high. A decision for a at some skew means
-* path a is still ahead there, so the flip is at a later skew.
-set low = -150e-12
-set high = 150e-12
+* path a is still ahead there, so the flip is at a later skew. All 30 samples
+* flipped within 27 ps in the clean-clone CI run of commit 110db9d (-23.7 to
+* +26.1 ps), and seven halvings of plus and minus 37.5 ps end at 0.59 ps. A flip
+* outside that window fails the run below.
+set window = 37.5e-12
+set low = -$window
+set high = $window
 
 * WARM-UP PAIR
 * The first pair after the operating point comes out late and is not read.
 * It runs at the first step's skew, and each step then reads the next pair.
 alter vskew dc = 0
 stop when time > 28.5n
-tran 20p 189n
+tran 20p 149n
 
 * BISECTION
 * The transient stops 7.5 ns after each launch, when the latch holds that
 * pair's decision, and the next pair gets the new skew.
 set step = 0
-while $step < 9
+while $step < 7
   let middle = ($low + $high) / 2
   let level_a = v(a_first)[length(v(a_first)) - 1]
   let level_b = v(b_first)[length(v(b_first)) - 1]
@@ -75,11 +79,17 @@ while $step < 9
   alter vskew dc = $&skew_volts
   let read_time = 28.5e-9 + 20e-9 * next
   delete all
-  if $step < 9
+  if $step < 7
     stop when time > $&read_time
   end
   resume
 end
-let offset_ps = 1e12 * ($low + $high) / 2
-print offset_ps
+* A flip at or beyond either end of the window leaves that end in place; no
+* figure is printed then, so the run gives no value and the row fails.
+if $low > -$window and $high < $window
+  let offset_ps = 1e12 * ($low + $high) / 2
+  print offset_ps
+else
+  echo "offset: the flip lies at or beyond the window, low $low high $high"
+end
 .endc

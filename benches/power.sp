@@ -27,7 +27,9 @@ cload_b b_first 0 2f   $ controller input
 
 .control
 save vmacro#branch
-tran 20p 240n
+* Steps of up to 0.5 ns between edges moved the average at tt by 0.08%
+* against a 20 ps step.
+tran 20p 240n 0 0.5n
 * Ten cycles after two to settle
 meas tran current avg i(vmacro) from=40n to=240n
 let power_mw = -current * supply * 1e3

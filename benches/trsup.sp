@@ -4,6 +4,9 @@ Delay line step against supply
 .include analog/dcdl.sp
 .include benches/codes.inc
 .options reltol=1e-4
+* The step grows between edges, so the truncation tolerance sets it inside
+* each edge, tightened as in the macro and dnl benches.
+.options trtol=1
 
 * SUPPLY AND INPUT
 vsup sup 0 1.8
@@ -52,7 +55,9 @@ while i < 5
   while j < 2
     let code = codes[j]
     alter vcode dc = code
-    tran 10p 31n
+    * Steps of up to 0.5 ns moved T_R by at most 0.03% at tt against a 10 ps
+    * step, and both agree with a 5 ps step within 0.04%.
+    tran 10p 31n 0 0.5n
     meas tran tin when v(in)=half rise=2
     meas tran tout when v(out)=half rise=2
     echo "v1.$&label $&code $&tin $&tout" >> edges.txt

@@ -104,7 +104,15 @@ while case < 6
   foreach skew_value -2e-11 2e-11
     alterparam skew = $skew_value
     reset
-    tran 20p $stop
+    * The held and race cases read a decision and no time, so their step may
+    * grow between edges, at the macro bench's tolerance.
+    if $kind = 0
+      option trtol=7
+      tran 20p $stop
+    else
+      option trtol=1
+      tran 20p $stop 0 0.5n
+    end
     meas tran release when v(pd) = $&half fall=1
     meas tran launch when v(sig_b) = $&half rise=1 td=$&launch_from
     meas tran arrive_a when v(xdut.xmacro.out_a) = $&half rise=1 td=$&launch

@@ -25,8 +25,8 @@ Fixes
 - The macro bench runs at trtol = 1. On the calibration copy alone this gave
   the same edges as reltol 1e-4 within 0.6 ps (3425.3 and 3807.6 ps) in 30 s
   against 38 s. Limiting the time step to 20 ps gave the same edges in 54 s.
-- The macro's calibration copy gets four edge pairs and then idles, so the
-  tighter tolerance costs less.
+- The macro's calibration copy gets four edge pairs in a deck of its own,
+  130 ns long, ahead of the search, so the tighter tolerance costs it little.
 
 Default against tight tolerance
 -------------------------------
@@ -112,3 +112,51 @@ The offset bench keeps its 20 ps step. Its edges are tanh sources without
 breakpoints, and at trtol = 1 with steps of up to 0.5 ns its first six
 samples scattered from -28 to +41 ps, against a sigma of 5 ps before. The wake and power benches
 were not changed or rerun.
+
+Tight tolerance in place of fixed steps
+---------------------------------------
+Benches that held the step at 5 to 20 ps throughout spend most of their
+points between edges. The same decks were run with a tight truncation
+tolerance and a longer step limit, on the circuit with four flush cells and
+the kit cells' plain netlists, and every printed figure was compared:
+
+- path at trtol 0.1 and 0.2 ns, against fixed 5 ps: every delay of samples 1
+  and 2 at tt within 0.25 ps, in under half the time. Kept.
+- blend at trtol 0.05 and 0.1 ns, against fixed 10 ps: each k within 0.006
+  step at tt (1.62 V) and ff_cold (1.98 V), the row figures within 0.003
+  step, in about half the time. Kept. trtol 0.1 with 0.2 ns moved single
+  points by up to 0.01 step and was not kept.
+- wake, the held and race cases at trtol 1 with steps of up to 0.5 ns: every
+  figure the same at ss_hot in 15 minutes against 25. Kept. The plain case,
+  which times the release, keeps its 20 ps step.
+- power with steps of up to 0.5 ns: 1.4383 mW against 1.4395 mW at tt, a
+  third of the time. Kept.
+- trsup at trtol 1 with steps of up to 0.5 ns: T_R within 0.03% of a 10 ps
+  step and within 0.04% of a 5 ps step at tt. Kept.
+- history at trtol 0.1 with 0.2 ns, trtol 0.05 with 0.1 ns and trtol 0.1 with
+  50 ps: the edges after the long low time moved by 13 to 17 ps, so
+  history_lsb read 3.0 to 3.4 LSB against 0.30 LSB at tt. The bench keeps its
+  fixed 10 ps step.
+- offset at trtol 0.1 with 0.2 ns ran longer than with fixed 20 ps steps. Its
+  bisection now starts from plus and minus 37.5 ps with seven halvings in
+  place of 150 ps with nine, to the same 0.59 ps; samples 1, 10 and 28 read
+  the same offsets as before (9.67, 11.43 and -19.04 ps). A flip at either
+  end of the window prints no figure, so the row fails.
+
+Matrix solver: KLU tried and not kept
+-------------------------------------
+KLU in place of ngspice's default sparse solver (``.options klu``), on decks
+from the run folder of the clean-clone CI run of commit 110db9d, one thread a
+run, 2026-12-25:
+
+- The macro deck at tt and +150 ps, cut to its first 150 ns: 305 s against
+  393 s side by side, every printed edge the same within 0.1 ps.
+- The dnl deck at tt: dynamic and true gmin stepping and source stepping all
+  failed, and the transient operating point had not finished after 7
+  minutes, where the default solver converges at once. The same at
+  ss_cold, while ss_hot and ff_hot converged.
+- The path deck of sample 1 at tt failed the same way.
+
+An operating point that converges at some corners and samples and not at
+others would make CI's run time a matter of luck, so every bench keeps the
+default solver.

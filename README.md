@@ -136,7 +136,7 @@ OPEN means that every failure is listed in `signoff/pending`, which `make test` 
 | `analog/` | one hand-written subcircuit per block: `ddlp`, `blend_driver`, `blend`, `dcdl`, `pdet`, `hdr`, `ingate`, `bigpico` |
 | `layout/` | `ddlp.py`, the klayout.db script of the drawn pair, and `plot.py` for its picture |
 | `rtl/` | `bigpico_ctrl`, `bigpico_dec` and the co-simulation wrapper `bigpico_cosim` |
-| `benches/` | ngspice decks, one per figure, the includes they share, and the dnl bench's code staircase with its generator |
+| `benches/` | ngspice decks, one per figure, the includes they share, the dnl bench's code staircase with its generator, and in `macro/` the calibration copy's deck and the search's, with `run.py`, which runs them in turn |
 | `steps/` | the step and DNL extraction, with tests in `tests/` |
 | `signoff/` | `bigpico.toml` (every row, on the extracted pair), `ddlp.toml` (the drawn pair alone), `crossings.toml` (outside CI), the copy of the locked limits and the pending list |
 | `doc/` | the design review, design notes (`doc/notes/`), attempts on open rows (`doc/attempts/`), measurements and the layout picture |
