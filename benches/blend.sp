@@ -4,21 +4,14 @@ Phase blender k sweep on the delay line pair's edges
 
 * SUPPLY AND INPUT
 vsup vdd 0 {vdd}
-vin src 0 pulse(0 {vdd} 0.5n 100p 100p 10n 20n)
+vin src 0 pulse(0 {vdd} 0.5n 100p 100p 9n 30n)
 rsrc src inb 200
 xdrv inb 0 0 vdd vdd in sky130_fd_sc_hd__buf_4
 
 * WEIGHTS
-* One transient carries both sweeps, an edge every 20 ns as in a search. The
-* first edge settles the line. Edges 2 to 10 read the coarse stage at k = 0 to
-* 8, and edges 11 to 19 the fine stage at k = 0 to 8 with the coarse blenders at
-* adjacent phases 3 and 4, as for code 24. Each weight steps 9.4 ns after the
-* edge before its own, as the search steps a code at clk fall.
-vke ke 0 pwl(0 0 29.9n 0 30n 1 49.9n 1 50n 2 69.9n 2 70n 3 89.9n 3 90n 4 109.9n 4 110n 5
-+ 129.9n 5 130n 6 149.9n 6 150n 7 169.9n 7 170n 8 189.9n 8 190n 3)
+vke ke 0 dc 0
 vko ko 0 dc 4
-vkf kf 0 pwl(0 4 189.9n 4 190n 0 209.9n 0 210n 1 229.9n 1 230n 2 249.9n 2 250n 3 269.9n 3 270n 4
-+ 289.9n 4 290n 5 309.9n 5 310n 6 329.9n 6 330n 7 349.9n 7 350n 8)
+vkf kf 0 dc 4
 xte0 ke te0 vdd 0 therm_bit index=0
 xte1 ke te1 vdd 0 therm_bit index=1
 xte2 ke te2 vdd 0 therm_bit index=2
@@ -57,56 +50,59 @@ let rise_coarse = vector(9)
 let rise_fine = vector(9)
 let edges = vector(6)
 
-* TIME STEP
-* A tight truncation tolerance with steps of up to 0.1 ns reads each k within
-* 0.006 step of fixed 10 ps steps, in about half the time.
-option trtol=0.05
-tran 10p 367n 0 0.1n
-meas tran supply find v(vdd) at=0.4n
-let half = supply / 2
-let low = supply / 10
-let high = supply - low
-
 * COARSE STAGE
 let k = 0
 while k < 9
-  let edge = k + 2
-  meas tran in_time when v(in)=half rise=$&edge
-  meas tran rise_delay trig v(in) val=half rise=$&edge targ v(xline.ye) val=half rise=$&edge
+  alter vke dc = k
+  if k = 4
+    tran 10p 22n
+  else
+    tran 10p 10n
+  end
+  meas tran supply find v(vdd) at=0.4n
+  let half = supply / 2
+  let low = supply / 10
+  let high = supply - low
+  meas tran rise_delay trig v(in) val=half rise=1 targ v(xline.ye) val=half rise=1
   let rise_coarse[k] = rise_delay
-  meas tran short_time when v(xline.sd)=half rise=$&edge
-  meas tran long_time when v(xline.ld)=half rise=$&edge
-  let short_ps = (short_time - in_time) * 1e12
-  let long_ps = (long_time - in_time) * 1e12
+  meas tran short_time when v(xline.sd)=half rise=1
+  meas tran long_time when v(xline.ld)=half rise=1
+  let short_ps = short_time * 1e12
+  let long_ps = long_time * 1e12
   echo "coarse $&k sd $&short_ps ld $&long_ps"
+  if k = 4
+    meas tran pair_delay trig v(xline.sd) val=half rise=1 targ v(xline.ld) val=half rise=1
+    meas tran sd_rise trig v(xline.sd) val=low rise=1 targ v(xline.sd) val=high rise=1
+    meas tran sum_fall trig v(xline.xeven.sum) val=high fall=1 targ v(xline.xeven.sum) val=low fall=1
+    meas tran ye_rise trig v(xline.ye) val=low rise=1 targ v(xline.ye) val=high rise=1
+    let edges[0] = pair_delay
+    let edges[1] = sd_rise
+    let edges[2] = sum_fall
+    let edges[3] = ye_rise
+    meas tran ld_rise trig v(xline.ld) val=low rise=1 targ v(xline.ld) val=high rise=1
+    let edges[4] = ld_rise
+    meas tran sum_rise trig v(xline.xeven.sum) val=low rise=1 targ v(xline.xeven.sum) val=high rise=1
+    let edges[5] = sum_rise
+  end
   let k = k + 1
 end
 
-* EDGES AT K = 4
-meas tran pair_delay trig v(xline.sd) val=half rise=6 targ v(xline.ld) val=half rise=6
-meas tran sd_rise trig v(xline.sd) val=low rise=6 targ v(xline.sd) val=high rise=6
-meas tran sum_fall trig v(xline.xeven.sum) val=high fall=6 targ v(xline.xeven.sum) val=low fall=6
-meas tran ye_rise trig v(xline.ye) val=low rise=6 targ v(xline.ye) val=high rise=6
-meas tran ld_rise trig v(xline.ld) val=low rise=6 targ v(xline.ld) val=high rise=6
-meas tran sum_rise trig v(xline.xeven.sum) val=low rise=6 targ v(xline.xeven.sum) val=high rise=6
-let edges[0] = pair_delay
-let edges[1] = sd_rise
-let edges[2] = sum_fall
-let edges[3] = ye_rise
-let edges[4] = ld_rise
-let edges[5] = sum_rise
-
 * FINE STAGE
+* The coarse blenders sit at adjacent phases 3 and 4, as for code 24.
+alter vke dc = 3
+alter vko dc = 4
 let k = 0
 while k < 9
-  let edge = k + 11
-  meas tran rise_delay trig v(in) val=half rise=$&edge targ v(xline.yf) val=half rise=$&edge
+  alter vkf dc = k
+  tran 10p 10n
+  meas tran supply find v(vdd) at=0.4n
+  let half = supply / 2
+  meas tran rise_delay trig v(in) val=half rise=1 targ v(xline.yf) val=half rise=1
   let rise_fine[k] = rise_delay
-  meas tran in_time when v(in)=half rise=$&edge
-  meas tran even_time when v(xline.ye)=half rise=$&edge
-  meas tran odd_time when v(xline.yo)=half rise=$&edge
+  meas tran even_time when v(xline.ye)=half rise=1
+  meas tran odd_time when v(xline.yo)=half rise=1
   let spacing_ps = (odd_time - even_time) * 1e12
-  let even_ps = (even_time - in_time) * 1e12
+  let even_ps = even_time * 1e12
   echo "fine $&k even $&even_ps spacing $&spacing_ps"
   let k = k + 1
 end

@@ -10,15 +10,12 @@ vsup vdd 0 {vdd}
 
 * INPUT GATE
 * The same gate and wire as in the macro, enabled.
-xdrive sig vdd 0 edge_drive at=0.5n width=10n period=20n
+xdrive sig vdd 0 edge_drive at=0.5n
 xgate sig vdd 0 in vdd 0 ingate
 cwire_in in 0 5f ; wire estimate, gate to line
 
 * CODES
-* The first edge settles the line at code 0 and the second is timed there. The
-* code steps to 63 9.4 ns after the second edge, as the search steps it at clk
-* fall, and the third edge is timed at code 63.
-vcode code 0 pwl(0 0 29.9n 0 30n 63)
+vcode code 0 dc 0
 xcodes code te0 te1 te2 te3 te4 te5 te6 te7 to0 to1 to2 to3 to4 to5 to6 to7
 + tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 vdd 0 codes
 
@@ -31,22 +28,17 @@ xdetector out 0 first second vdd 0 pdet
 .control
 save sig in xline.xpair.head xline.sd xline.ld xline.ye xline.yf out
 
-* TIME STEP
-* A tight truncation tolerance with steps of up to 0.2 ns reads every delay
-* within 0.25 ps of fixed 5 ps steps, in under half the time.
-option trtol=0.1
-
 * CODE 0
 * The even blender follows sd alone and the fine blender ye alone.
-tran 5p 47n 0 0.2n
-meas tran t_sig when v(sig)=half rise=2
-meas tran t_in when v(in)=half rise=2
-meas tran t_head when v(xline.xpair.head)=half rise=2
-meas tran t_sd when v(xline.sd)=half rise=2
-meas tran t_ld when v(xline.ld)=half rise=2
-meas tran t_ye when v(xline.ye)=half rise=2
-meas tran t_yf when v(xline.yf)=half rise=2
-meas tran t_out when v(out)=half rise=2
+tran 5p 7n
+meas tran t_sig when v(sig)=half rise=1
+meas tran t_in when v(in)=half rise=1
+meas tran t_head when v(xline.xpair.head)=half rise=1
+meas tran t_sd when v(xline.sd)=half rise=1
+meas tran t_ld when v(xline.ld)=half rise=1
+meas tran t_ye when v(xline.ye)=half rise=1
+meas tran t_yf when v(xline.yf)=half rise=1
+meas tran t_out when v(out)=half rise=1
 let gate_ps = 1e12 * (t_in - t_sig)
 let driver_ps = 1e12 * (t_head - t_in)
 let short_ps = 1e12 * (t_sd - t_head)
@@ -62,15 +54,17 @@ print gate_ps driver_ps short_ps long_ps sd_ps ld_ps td_ps is1_c0_ps is2_c0_ps o
 
 * CODE 63
 * The even blender sits at phase 8 and follows ld alone.
-meas tran t_in63 when v(in)=half rise=3
-meas tran t_ld63 when v(xline.ld)=half rise=3
-meas tran t_ye63 when v(xline.ye)=half rise=3
-meas tran t_yf63 when v(xline.yf)=half rise=3
-meas tran t_out63 when v(out)=half rise=3
-let is1_c63_ps = 1e12 * (t_ye63 - t_ld63)
-let is2_c63_ps = 1e12 * (t_yf63 - t_ye63)
-let out_c63_ps = 1e12 * (t_out63 - t_yf63)
-let full_ns = 1e9 * (t_out63 - t_in63)
+alter vcode dc = 63
+tran 5p 8n
+meas tran t_in when v(in)=half rise=1
+meas tran t_ld when v(xline.ld)=half rise=1
+meas tran t_ye when v(xline.ye)=half rise=1
+meas tran t_yf when v(xline.yf)=half rise=1
+meas tran t_out when v(out)=half rise=1
+let is1_c63_ps = 1e12 * (t_ye - t_ld)
+let is2_c63_ps = 1e12 * (t_yf - t_ye)
+let out_c63_ps = 1e12 * (t_out - t_yf)
+let full_ns = 1e9 * (t_out - t_in)
 print is1_c63_ps is2_c63_ps out_c63_ps full_ns
 .endc
 .end

@@ -27,8 +27,8 @@ cload_b b_first 0 2f   $ controller input
 
 .control
 save vmacro#branch
-* Steps of up to 0.5 ns between edges moved the average at tt by 0.08%
-* against a 20 ps step.
+* Steps of up to 0.5 ns between edges read 1.481 mW at tt against 1.475 mW
+* with a 20 ps step (clean-clone CI runs of commits 28be1aa and 110db9d).
 tran 20p 240n 0 0.5n
 * Ten cycles after two to settle
 meas tran current avg i(vmacro) from=40n to=240n

@@ -315,6 +315,123 @@ both circuits with ``signoff sim signoff/bigpico.toml BENCH --corner tt``
 side by side: the macro bench at +150 ps took 22.5 minutes with the kit
 cells extracted and the three-cell flush against 21.9 minutes before
 (2.6% more), and the power bench 7.98 against 7.77 minutes (2.7% more). Both
-include the kit cells' extraction, about 10 seconds a call. We expect the
-whole run to grow by about 3% on the CI machine. This was not measured
-there.
+include the kit cells' extraction, about 10 seconds a call. The project's
+CI run of that submission (commit 0004ea9, with the benches and circuit of
+110db9d) did not finish within its 120 minutes: it was stopped during the
+sign-off of ``signoff/bigpico.toml``, where the project's CI run of commit
+3f1cb59 had taken 99 minutes (5936 s) in all.
+
+Cuts after that time-out
+------------------------
+No circuit, row, corner or sample changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - change
+     - before and after (runs)
+   * - macro, droop
+     - the calibration copy in a deck of its own (130 ns, one line) ahead of
+       the search (``benches/macro/run.py``); the search's code bits through
+       the output stage of a kit buf_2
+     - 206 processor minutes against 515; the same codes at every corner and
+       skew; the rows' figures in the README
+   * - offset
+     - bisection from plus and minus 37.5 ps in place of 150 ps, seven
+       halvings in place of nine, to the same 0.59 ps; eight pairs and 149 ns
+       in place of ten pairs and 189 ns
+     - 192 processor minutes against 259; all 30 offsets the same
+   * - wake (held and race cases), power, trsup
+     - tight truncation tolerance with longer step limits in place of fixed
+       steps (note on bench tolerance)
+     - 80 processor minutes against 137
+   * - blend, path
+     - the same, in one transient each; not kept
+     - 142 processor minutes against 114; both decks are back as they were
+
+Before and after are the clean-clone CI runs of commits 110db9d and 28be1aa.
+The benches with mismatch samples (offset, path) keep whole kit buffers on
+their code bits, since their device order sets the draws. KLU in place of
+the default solver was tried and not kept (note on bench tolerance).
+
+The calibration copy's T_R moved by -0.32 to +0.28% over the corners and the
+leading path's own step by -0.28 to +1.06%: the end-point differences of
+both moved by under 0.5 ps at ss_cold, where the gain row's figure moved
+from 3.39 to 3.80%. Edges at trtol = 1 scatter by up to about 1 ps between
+runs of different step sequences (section Truncation tolerance in the dnl
+and skew benches of the note on bench tolerance).
+
+Clean-clone CI run of commit 28be1aa
+------------------------------------
+``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-25: 122 minutes of wall time
+(``/usr/bin/time``), of which about 121 in the sign-off of
+``signoff/bigpico.toml``, and 956 processor minutes of user and system time,
+against 177 and 1,391 minutes in that of commit 110db9d on the same
+machine. Nothing else ran beside it, except a ``signoff sim`` of the blend
+bench during its last two minutes (the sign-off of ``signoff/ddlp.toml``). It ended SIGNOFF OPEN on ``signoff/bigpico.toml`` and SIGNOFF PASS
+on ``signoff/ddlp.toml``. Run times below are from deck written to last log
+line (for macro and droop, from the calibration deck written to the search's
+last log line):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes each
+     - processor minutes
+   * - offset
+     - 30
+     - 5.6 to 8.1
+     - 192
+   * - dnl
+     - 5
+     - 34.4 to 40.1
+     - 183
+   * - macro
+     - 11
+     - 10.0 to 19.6
+     - 157
+   * - blend (one transient, since undone)
+     - 15
+     - 6.1 to 8.2
+     - 101
+   * - skew
+     - 3
+     - 17.7 to 20.4
+     - 57
+   * - history
+     - 5
+     - 10.6 to 11.6
+     - 55
+   * - wake
+     - 5
+     - 9.5 to 10.7
+     - 50
+   * - droop (macro bench)
+     - 4
+     - 10.0 to 14.3
+     - 48
+   * - path (one transient, since undone)
+     - 35
+     - 0.9 to 1.5
+     - 41
+   * - trsup
+     - 5
+     - 4.3 to 6.0
+     - 27
+   * - droop_step
+     - 5
+     - 3.9 to 4.9
+     - 21
+   * - pdet, hdr, power, ddlp, leak, bufline, cells, ddlp_powerup
+     - 28
+     - 0.1 to 3.1
+     - 22
+
+The benches that did not change ran 1 to 28% faster than in the run of
+110db9d (dnl 183 against 186, droop_step 21 against 29), so part of the cut
+is the machine. With blend and path back as they were, the same run would
+take about 30 processor minutes less. The project's CI machine was not
+timed.

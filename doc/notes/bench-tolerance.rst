@@ -120,28 +120,38 @@ points between edges. The same decks were run with a tight truncation
 tolerance and a longer step limit, on the circuit with four flush cells and
 the kit cells' plain netlists, and every printed figure was compared:
 
-- path at trtol 0.1 and 0.2 ns, against fixed 5 ps: every delay of samples 1
-  and 2 at tt within 0.25 ps, in under half the time. Kept.
-- blend at trtol 0.05 and 0.1 ns, against fixed 10 ps: each k within 0.006
-  step at tt (1.62 V) and ff_cold (1.98 V), the row figures within 0.003
-  step, in about half the time. Kept. trtol 0.1 with 0.2 ns moved single
-  points by up to 0.01 step and was not kept.
+- path at trtol 0.1 and 0.2 ns in one transient, against fixed 5 ps: every
+  delay of samples 1 and 2 at tt within 0.25 ps, in under half the time
+  there. In the clean-clone CI run of commit 28be1aa its 35 runs took 41
+  processor minutes against 33 in that of commit 110db9d, so the bench keeps
+  its fixed 5 ps steps.
+- blend at trtol 0.05 and 0.1 ns in one transient, against fixed 10 ps: each
+  k within 0.006 step at tt (1.62 V) and ff_cold (1.98 V), the row figures
+  within 0.003 step, in about half the time there. In the same CI run its 15
+  runs took 101 processor minutes against 82, so the bench keeps its fixed
+  10 ps steps.
 - wake, the held and race cases at trtol 1 with steps of up to 0.5 ns: every
-  figure the same at ss_hot in 15 minutes against 25. Kept. The plain case,
-  which times the release, keeps its 20 ps step.
-- power with steps of up to 0.5 ns: 1.4383 mW against 1.4395 mW at tt, a
-  third of the time. Kept.
+  figure the same at ss_hot in 15 minutes against 25. Kept. In the CI run of
+  28be1aa every wake figure read as in that of 110db9d, in 50 processor
+  minutes against 78. The plain case, which times the release, keeps its
+  20 ps step.
+- power with steps of up to 0.5 ns: 1.481 mW at tt against 1.475 mW with a
+  20 ps step (CI runs of 28be1aa and 110db9d), 3.1 against 10.7 minutes.
+  Kept.
 - trsup at trtol 1 with steps of up to 0.5 ns: T_R within 0.03% of a 10 ps
-  step and within 0.04% of a 5 ps step at tt. Kept.
+  step at tt, and within 0.04% of a 5 ps step there. Kept. In the CI run of
+  28be1aa T_R read 4.575 to 8.568 ps against 4.575 to 8.570, and its supply
+  shift 5.02% against 5.04%, in 27 processor minutes against 48.
 - history at trtol 0.1 with 0.2 ns, trtol 0.05 with 0.1 ns and trtol 0.1 with
   50 ps: the edges after the long low time moved by 13 to 17 ps, so
   history_lsb read 3.0 to 3.4 LSB against 0.30 LSB at tt. The bench keeps its
   fixed 10 ps step.
 - offset at trtol 0.1 with 0.2 ns ran longer than with fixed 20 ps steps. Its
   bisection now starts from plus and minus 37.5 ps with seven halvings in
-  place of 150 ps with nine, to the same 0.59 ps; samples 1, 10 and 28 read
-  the same offsets as before (9.67, 11.43 and -19.04 ps). A flip at either
-  end of the window prints no figure, so the row fails.
+  place of 150 ps with nine, to the same grid of 0.59 ps. In the CI run of
+  28be1aa every one of the 30 samples read the same offset as in that of
+  110db9d, in 192 processor minutes against 259. A flip at either end of the
+  window prints no figure, so the row fails.
 
 Matrix solver: KLU tried and not kept
 -------------------------------------

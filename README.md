@@ -33,9 +33,11 @@ analog part down between samples.
 
 ## Results
 
-Figures marked (CI) are from the clean-clone CI run of commit 110db9d (`.ci/run` with an empty HOME, 8 cores,
+Figures marked (CI) are from the clean-clone CI run of commit 28be1aa (`.ci/run` with an empty HOME, 8 cores,
 2026-12-25), read from its report and run folders. That run ended SIGNOFF OPEN on `signoff/bigpico.toml`, with
-every failure a row of the pending list, and SIGNOFF PASS on `signoff/ddlp.toml`. The drawn pair is extracted
+every failure a row of the pending list, and SIGNOFF PASS on `signoff/ddlp.toml`. The blend and path rows are
+the exception: their benches are back to the decks that the clean-clone CI run of commit 110db9d ran, and
+their figures are from that run. The drawn pair is extracted
 (capacitance) in both paths of every bench, the macro's kit cells are extracted (capacitance) from the kit's
 layout, and the other blocks are simulated from their schematics. The first circuit's column is the schematic CI
 run of 2026-12-22. Nothing here is from the model, which is not built yet.
@@ -43,15 +45,15 @@ run of 2026-12-22. Nothing here is from the model, which is not built yet.
 | row | limit | first circuit, schematic | now, extracted pair | worst corner | margin | status |
 |---|---|---|---|---|---|---|
 | tr: fine step T_R, 1.62 to 1.98 V | 3.0 to 10.0 ps | 5.27 to 10.32 ps | 4.57 to 8.57 ps (CI) | ss_hot, 1.62 V | 1.43 ps | met |
-| tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.04% (CI) | ss_hot | 0.96 | met |
-| tr_supply_stretch | at most 3% | 5.67% | 5.04% (CI) | ss_hot | | stretch, missed |
+| tr_supply: T_R shift across the supply range | at most 6% | 5.67% | 5.02% (CI) | ss_hot | 0.98 | met |
+| tr_supply_stretch | at most 3% | 5.67% | 5.02% (CI) | ss_hot | | stretch, missed |
 | dnl: DNL over the 64 codes, both paths | at most 0.7 LSB | 0.53 LSB | 0.41 LSB (CI; 0.32 tt, 0.26 ss_cold, 0.20 ff_cold, 0.15 ff_hot) | ss_hot | 0.29 | met |
 | offset: abs(mean) + 3 sigma, 30 samples | within 40 ps | 106.9 ps | 30.6 ps (CI) | tt; other corners not run | 9.4 ps | met |
 | wake: release to the first correct decision, first pair 6 ns after pd falls | at most 20 ns | 14.4 ns | 12.41 ns (CI, all five corners) | ss_hot | 7.59 ns | met |
-| power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.475 mW (CI) | tt | 0.125 mW | met |
+| power: active power at 50 MHz | at most 1.6 mW | 1.09 mW | 1.481 mW (CI) | tt | 0.119 mW | met |
 | pd_current: current with pd high | at most 5 uA | 0.16 uA | 2.17 uA (CI) | ff_hot | 2.83 uA | met |
-| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.89 LSB (CI) | tt | 2.11 | met |
-| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.24 LSB (CI, all five corners) | ff_cold | 1.76 | met |
+| function_tt: code error at +150 and -150 ps | at most 3 LSB | 2.33 LSB | 0.92 LSB (CI) | tt | 2.08 | met |
+| function: code error at +150 and -150 ps | at most 3 LSB | 2.50 LSB | 1.22 LSB (CI, all five corners) | ff_cold | 1.78 | met |
 | model_tr, ctrl_bench, ctrl_reset, flow_slack, flow_violations | | not built | not built | | | pending |
 | bufline_supply: plain buffer line's delay shift | printed | 42.0% | 24.9 to 43.9% (CI) | | | for the datasheet |
 
@@ -62,9 +64,9 @@ The project's own rows:
 | tr_window: T_R inside the centred window | 3.3 to 9.0 ps | 4.57 to 8.57 ps (CI) | ss_hot | met |
 | td_shift: T_D shift on the pair with its coarse drivers | at most 5% | 3.95% (CI; 1.40% at tt) | ss_hot | met |
 | decision_margin: latch update to clk fall | at least 2 ns | 2.95 ns (CI, all five corners) | ss_hot | met |
-| function_lowtime: sig_a falling at 12 ns | at most 3 LSB | 0.59 LSB (CI) | ss_hot | met |
-| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.39% at ss_cold, at most 1.30% elsewhere (CI) | ss_cold | missed, pending |
-| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.89 LSB at tt, 0.14 at ss_hot, both skews (CI) | tt | met |
+| function_lowtime: sig_a falling at 12 ns | at most 3 LSB | 0.53 LSB (CI) | ss_hot | met |
+| gain: leading path's own T_R against the calibration copy's | at most 2% | 3.80% at ss_cold, at most 1.52% elsewhere (CI) | ss_cold | missed, pending |
+| droop: supply falling 1.80 to 1.62 V over the search | at most 3 LSB | 0.92 LSB at tt, 0.14 at ss_hot, both skews (CI) | tt | met |
 | droop_step: 1 ns supply step during an edge's flight | at most 6% | 24.3 to 37.4% (CI) | ss_cold | missed, pending |
 | history: delay change between 8 and 11 ns of low time | at most 0.25 LSB | 0.43 LSB (CI; 0.16 at the best corner) | ss_hot | missed, pending |
 | step_history: first edge after a code step made 9 ns ahead | at most 0.25 LSB | 0.011 LSB (CI, all five corners) | ff_cold | met |
@@ -74,19 +76,19 @@ The project's own rows:
 | wake_pair_6ns: release to the first correct decision, first pair 6 ns after pd falls | at most 20 ns | 11.77 ns (CI) | ss_cold | met |
 | wake_first_pair: first pair's skew error while the header's main stage turns on | at most 0.75 ps | 0.27 ps (CI, all five corners) | ss_cold | met |
 | rail_sharing: one path's delay over -T_D to +T_D of skew against the other path idle | at most 0.25 LSB | 2.20 to 2.36 LSB (CI, tt, ss_hot, ff_cold) | ff_cold | missed, pending |
-| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.038 and 0.078 step (CI, all five corners) | ff_cold | met |
+| blend_phase, blend_phase_fine: phase errors of the two stages | at most 0.1 step | 0.038 and 0.078 step (CI run of 110db9d, all five corners) | ff_cold | met |
 | pdet_hold, pdet_decide, pdet_offset, pdet_powerup | 0, 1 ns, 2 ps, 0.5 V | 0, 0.88 ns, 0.024 ps, 0.31 V (CI) | ss_hot, ss_cold | met |
 | powerup_sd, powerup_ld | at most 0.4 V | 0.376 and 0.374 V (CI) | ff_hot | met |
-| path sigmas under mismatch (input gate, sd, IS1 at codes 0 and 63, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 3.5, 2, 2, 1.5 ps | 0.50, 3.30, 3.02, 3.41, 1.50, 1.72, 0.74 ps (CI) | tt | met |
-| path sigmas under mismatch (ld, T_D) | 4 ps, 1% | 5.09 ps, 1.42% (CI) | tt | missed, pending |
-| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt, 5.15 ns at ss_hot (CI) | ss_hot | missed, pending |
+| path sigmas under mismatch (input gate, sd, IS1 at codes 0 and 63, IS2 at codes 0 and 63, output buffer) | 1, 4, 3.5, 3.5, 2, 2, 1.5 ps | 0.50, 3.30, 3.02, 3.41, 1.50, 1.72, 0.74 ps (CI run of 110db9d) | tt | met |
+| path sigmas under mismatch (ld, T_D) | 4 ps, 1% | 5.09 ps, 1.42% (CI run of 110db9d) | tt | missed, pending |
+| path_intrinsic: T_I | at most 2.5 ns at tt, 4 ns | 3.27 ns at tt, 5.15 ns at ss_hot (CI run of 110db9d) | ss_hot | missed, pending |
 
 The drawn pair alone (`signoff run signoff/ddlp.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in KLayout and
 Magic, LVS matched, T_D shift 1.40% (tt), 3.95% (ss_hot) and 1.82% (ff_cold) against 5%, and its planted layout
 fault caught.
 
-At +150 ps the macro reads DCCB - DCCA = 26 at tt in the same CI run (T_R 5.97 ps from the calibration copy, 155.3 ps
-measured). The plain buffer line moves 24.9 to 43.9% across the same supply range where T_R moves at most 5.04%.
+At +150 ps the macro reads DCCB - DCCA = 26 at tt in the same CI run (T_R 5.98 ps from the calibration copy, 155.5 ps
+measured). The plain buffer line moves 24.9 to 43.9% across the same supply range where T_R moves at most 5.02%.
 
 ## Pins
 
