@@ -310,7 +310,8 @@ worked the cases by hand and ran one deck of the flush generator alone (kit
 cells and the two gates' flush devices, five corners). The failing cases
 RV5-1 to RV5-9 are the reviewer's; the figures in the last column are from
 our runs of 2026-12-23 and 2026-12-24 on the extracted pair, or say that
-nothing was run, except where a row names the CI run of commit 110db9d.
+nothing was run, except where a row names the CI runs of commits 110db9d and
+28be1aa.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +341,7 @@ nothing was run, except where a row names the CI run of commit 110db9d.
      - The reviewer's deck put the flush's end at 3.0 ns after release at ss, -40 C, 1.62 V and 2.7 ns at ss_hot, longer than the plan's 1 to 2.5 ns, and its rise at 1.16 ns at ss and -40 C.
      - medium
      - The README gives the wake bench's figures. No circuit change for this finding.
-     - wake bench, five corners, CI run of commit 110db9d: flush ends 1.23 to 3.07 ns after pd, wake 8.72 to 12.41 ns, first-pair error at most 0.271 ps. Crossings not run with the flush.
+     - wake bench, five corners, CI runs of commits 110db9d and 28be1aa (the same figures): flush ends 1.23 to 3.07 ns after pd, wake 8.72 to 12.41 ns, first-pair error at most 0.271 ps. Crossings not run with the flush.
    * - RV5-5
      - The flush's falling edge leaves each line input low for only 3 to 5 ns before a first pair at 6 ns, against the 8 ns low-time rule, and the first-pair check compares pairs at equal codes.
      - medium
@@ -370,7 +371,7 @@ nothing was run, except where a row names the CI run of commit 110db9d.
      - With extracted kit cells, four delay cells ended the flush 3.95 ns after pd at ss_cold, and its pulse swallowed the first pair.
      - high
      - Three delay cells.
-     - wake_pair_6ns at ss_cold: 11.77 ns, CI run of commit 110db9d.
+     - wake_pair_6ns at ss_cold: 11.77 ns, CI runs of commits 110db9d and 28be1aa.
 
 Not reviewed
 ------------

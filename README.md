@@ -106,7 +106,7 @@ The first edge pair after `pd` falls must leave at least 6 ns after `pd` falls, 
 low for at least 8 ns before its rising edge. An input that is high when `pd` falls is kept out of its line
 until it falls, so the pair after that fall is the first one decided. At release both line inputs are
 flushed: they rise 0.64 to 1.44 ns after `pd` falls and fall together 1.23 to 3.07 ns after it (wake bench,
-five corners, CI run of commit 110db9d), so both lines have carried the same edge before the first pair. The
+five corners, CI runs of commits 110db9d and 28be1aa), so both lines have carried the same edge before the first pair. The
 flush's own pulse dies in the lines while the gated rail comes up, so it does not reach the detector. The
 controller discards the first decision after `start`, and a search that reaches code 63 without a flip reads as
 over range (62 T_R each way, at least 186 ps).
